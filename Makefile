@@ -1,0 +1,26 @@
+# Tomtick build and checks
+
+BUILD := build
+COSIM := $(BUILD)/cosim
+RTL   := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
+
+.PHONY: build clean
+
+build: $(COSIM)/tomtick_cosim.so
+
+# Verilator starts every signal at 0, so a reset held low from time zero
+# raises no negedge. --x-initial-edge lets that reset act on the first step
+# instead of waiting for the first clock edge.
+#
+# vlnggen writes its library to the working directory under a name taken from
+# the first .v source. With only .sv sources ngspice 45 names it ".so", so we
+# build in a fresh directory and rename the one library found there.
+$(COSIM)/tomtick_cosim.so: $(RTL)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen -- --top-module tomtick_cosim \
+		--x-initial-edge --build-jobs 2 $(abspath $(RTL))
+	mv "$$(find $(COSIM) -maxdepth 1 -name '*.so')" $@
+
+clean:
+	rm -rf $(BUILD)

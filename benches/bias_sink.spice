@@ -1,0 +1,6 @@
+* Bench bias sink: kit NMOS mirror pulling the reference current out of ibias
+.subckt bias_sink out vss
+iref vss nref 0.5u
+xref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout out nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_sink
