@@ -4,8 +4,9 @@
 xload1 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common source, twice the mirror diode's W/L so it trips near the balanced preamp output
-xamp out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* common source at the mirror diode's current density, so it trips near the
+* balanced preamp output; small, since its gate loads the preamp output
+xamp out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 cwire_out out vss 1f
 .ends gain_stage

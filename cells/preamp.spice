@@ -1,8 +1,11 @@
 * Tomtick comparator preamplifier
 .subckt preamp vdd vss inp inn vbp out
-* tail, two units of the bias diode for 1 uA
+* tail, four units of the bias diode for 2 uA: the pair's gm sets the
+* response on a slow ramp, where the output node starts clipped
 xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 20 um2 a side as two units for the ABBA layout; wells on the tail
 xinp1 out inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
