@@ -1,10 +1,12 @@
 # Tomtick build and checks
 
-BUILD := build
-COSIM := $(BUILD)/cosim
-RTL   := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
+BUILD  := build
+COSIM  := $(BUILD)/cosim
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build clean
+.PHONY: build venv test channel budget clean
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -21,6 +23,25 @@ $(COSIM)/tomtick_cosim.so: $(RTL)
 	cd $(COSIM) && ngspice vlnggen -- --top-module tomtick_cosim \
 		--x-initial-edge --build-jobs 2 $(abspath $(RTL))
 	mv "$$(find $(COSIM) -maxdepth 1 -name '*.so')" $@
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# The pending list is printed whatever the verdict, and the verdict is kept.
+test: build venv
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	status=0; signoff run signoff/tomtick.toml || status=$$?; \
+		echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+channel: build
+	signoff sim signoff/tomtick.toml frames --corner tt --samples 0
+
+budget: venv
+	$(PYTHON) model/budget.py
 
 clean:
 	rm -rf $(BUILD)

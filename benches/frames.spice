@@ -6,9 +6,10 @@ Tomtick frames, five conversions back to back from dark to full scale
 .include frame_source.spice
 
 * Photocurrents
-* qfs = 240 fC is the architecture's estimate of the typical full-scale
-* charge. Replace it with the measured figure and name the run that gave it.
-.param qfs=240f
+* qfs is the typical full-scale charge, measured once with this bench at tt on
+* the schematic: run with qfs = 240 fC, 1.25 nA and 1.875 nA gave codes 226 and
+* 151, so crossings after about 224.5 us and 149.5 us, which is 280 fC for both.
+.param qfs=280f
 .param fclk=1meg lux_current=1p
 .param light_192={qfs * fclk / 192 / lux_current}
 .param light_128={qfs * fclk / 128 / lux_current}
@@ -37,10 +38,12 @@ xsource clk rst_n start done light vlogic 0 frame_source
 + light1=0 light2={light_192} light3={light_128} light4={light_32} light5={light_4}
 
 .control
-save done reset_gate bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xsource.frames
+save done reset_gate pd cross bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 xsource.frames
 
 * Run until just after the fifth done
-* The stop time only bounds a channel that never finishes.
+* The stop time only bounds a channel that never finishes. ngspice reports the
+* pause with the text of the last error it met, so after gmin stepping in the
+* operating point it prints "Too many iterations without convergence" here.
 stop when v(xsource.frames) gt 4.8
 tran 20n 1400u 0 50n
 
@@ -52,15 +55,19 @@ let codeword = (v(bit0) gt half) + 2 * (v(bit1) gt half) + 4 * (v(bit2) gt half)
 
 * Codes and cycles of each frame
 * A failed meas keeps the last frame's value, so each one starts from -1 and
-* a frame counts only when all three were found.
+* a frame counts only when all three were found. reset_gate can dip back
+* through half vdd on its rising edge, where reset_drain falls at the same
+* time, so the frame's gate fall is taken as the last one before its done.
 let found = 0
+let t_last = 0
 foreach frame 1 2 3 4 5
   let t_gate_low = -1
   let t_done = -1
   let code_read = -1
-  meas tran t_gate_low when v(reset_gate)=$&half fall=$frame
   meas tran t_done when v(done)=$&half rise=$frame
   if t_done gt 0
+    meas tran t_gate_low when v(reset_gate)=$&half fall=last from=$&t_last to=$&t_done
+    let t_last = t_done
     let t_read = t_done + period / 2
     meas tran code_read find codeword at=$&t_read
   end
@@ -71,6 +78,25 @@ foreach frame 1 2 3 4 5
   end
 end
 echo "frames_found = $&found"
+
+* Hold after each lit frame's decision
+* pd and cross must both stay high for the cycle that done is high.
+let hold_cross_min_v = supply
+let hold_pd_min_v = supply
+foreach frame 2 3 4 5
+  let t_hold = -1
+  meas tran t_hold when v(done)=$&half rise=$frame
+  if t_hold gt 0
+    let t_from = t_hold + 50n
+    let t_to = t_hold + period - 100n
+    meas tran cross_held min v(cross) from=$&t_from to=$&t_to
+    meas tran pd_held min v(pd) from=$&t_from to=$&t_to
+    let hold_cross_min_v = min(hold_cross_min_v, cross_held)
+    let hold_pd_min_v = min(hold_pd_min_v, pd_held)
+  end
+end
+echo "hold_cross_min_v = $&hold_cross_min_v"
+echo "hold_pd_min_v = $&hold_pd_min_v"
 
 * Figures
 if found eq 5

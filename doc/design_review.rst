@@ -1,0 +1,48 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked rows.
+They worked by reading and hand calculation.
+Each finding below is a failing case that they could show, with the fix taken into the plan and the test or run that covers it.
+Where that test is not built yet, the row says so and the part is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - On a 2 mV/us ramp every stage sits clipped before the crossing and lags by its own output time constant, so a preamplifier with the gain of long matched devices (near 300) takes 400 to 650 ns at ss, -20 C, 1.62 V against 400 ns.
+     - high
+     - Budget the delay stage by stage and start the ramp at least 20 mV above each sample's own threshold. The clipped preamplifier output was the bottleneck in the first cut (546 ns). The tail was raised to 2 uA and the gain stage's gate shrunk, giving 265 ns for the worst of 30 samples on the schematic.
+     - response_time (ss_cold, 30 samples); the stage-by-stage run and the three attempts in the design notes. Extracted capacitance waits for the layout.
+   * - A soft reset ends in weak inversion, so VD0 falls with the photocurrent (25 mV at mid-scale), remembers the previous frame (18 mV) and moves with gate feedthrough. A model with one VD0 misses the 2-code agreement at mid-scale.
+     - high
+     - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model is to carry the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner.
+     - The frames bench runs a bright frame right after the dark one. model_agreement and the pytest case of the soft-reset law come with the model, which is not built yet.
+   * - A reset switch drawn as nfet_01v8 still leaves VDR above 0.45 V at ss_cold, so that planted fault would not be caught.
+     - high
+     - The first circuit fault leaves the gain-stage load on in power-down. The second is the input pair at minimum area, caught by the model's FPN row.
+     - The faults check of signoff run, with the power-down fault planted now. The input-pair fault comes with the model.
+   * - A current sink on ibias cannot be left open in power-down. With an NMOS pass switch alone the pin falls to about -0.4 V and the sink's current is drawn from vdd through the vbp pull-up.
+     - high
+     - An NMOS parks ibias on vss in power-down, so the sink stops conducting and nothing is drawn from vdd. The bench's sink is a kit NMOS mirror kept connected.
+     - powerdown_current (ff_hot), which prints v_ibias; the frames bench covers every hold phase.
+   * - The dark conversion integrated for exactly 256 cycles against a limit of 256, so the row passed or failed on a buffer skew.
+     - medium
+     - The window closes on the edge that brings the count to 255 and done rises on that edge, so a dark frame takes 255 cycles. A crossing too late for the synchroniser reads 255.
+     - conversion_cycles (every corner). The logic bench that tests a crossing in the last two cycles is not built yet.
+   * - A bright node that runs below 0 V is clamped by the reset switch, and with the drain on vdd its photocurrent would enter the channel's vdd pin and the power figures.
+     - medium
+     - The reset drain is the separate line vrst. Power and power-down count only the channel's vdd pin.
+     - analog_power (tt) and powerdown_current (ff_hot); the frames bench's brightest frame shows the clamp and the recovery.
+   * - The plan's CI time was optimistic, since five fixed 264 us frames at three corners and the 60-sample model row add up to 30 to 45 CPU minutes.
+     - medium
+     - The frames bench issues the next start as soon as done rises.
+     - The CI log, and the last CI time in the README.
+   * - Matched halves written with m share one mismatch draw, so an ABBA pair written as two m=2 instances gives about 2.8 mV where four instances give 2.0 mV.
+     - low
+     - Matched devices are separate instances, never m.
+     - offset_sigma (every corner, 30 samples).
