@@ -51,6 +51,8 @@ make test       # pytest, then signoff run on signoff/tomtick.toml, then the pen
 ```
 
 `make budget` prints the error budget of `model/budget.py`.
+CI runs `.ci/run`, which installs what it needs and calls `make test`.
+Its last run on a clean clone took 90 s on 8 cores, 69 s of it in the specification rows.
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
