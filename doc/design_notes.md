@@ -49,6 +49,10 @@ The input inverter is now enabled by NOR(pd, rst), so it is isolated while the l
 In power-down the gain stage has both its load and its amplifier off, and the step of vbp to vdd coupled through the loads' gate-drain capacitance and lifted its output to 2.33 V at tt, 0.5 V above the supply.
 The latch now parks its input on vss while pd is high.
 
+## Port lists
+
+The bias mirror needs vss for the device that parks ibias in power-down, so its ports are `vdd ibias pd vbp vss`.
+
 ## Control logic port name
 
 `cross` is a SystemVerilog keyword, so the logic's comparator input is named `crossing`.
