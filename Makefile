@@ -6,7 +6,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build venv test channel budget clean
+.PHONY: build layout venv test channel budget clean
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -23,6 +23,24 @@ $(COSIM)/tomtick_cosim.so: $(RTL)
 	cd $(COSIM) && ngspice vlnggen -- --top-module tomtick_cosim \
 		--x-initial-edge --build-jobs 2 $(abspath $(RTL))
 	mv "$$(find $(COSIM) -maxdepth 1 -name '*.so')" $@
+
+# Layouts
+# Magic writes every generated device as a .mag in its working folder and reads
+# a stale one back, so each script runs in a fresh folder under build/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := comparator reset_switch
+
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/comparator.gds: layout/latch.tcl
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$*
+	mkdir -p $(BUILD)/layout/$* $(BUILD)/gds
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/$*.tcl) < /dev/null > magic.log 2>&1
+	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; exit 1; }
+	mv $(BUILD)/layout/$*/$*.gds $@
 
 venv: $(PYTHON)
 

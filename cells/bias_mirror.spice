@@ -14,7 +14,4 @@ xpullup vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd
 * local pd inverter
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire load
-cwire vbp vss 2f
 .ends bias_mirror

@@ -15,10 +15,10 @@ xdisn disable enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.
 xpark in pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gated input inverter
-xinp1 inp_p in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xinp2 state disable inp_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xinn2 state enable inp_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinn1 inp_n in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvp1 inv_p in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinvp2 state disable inv_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinvn2 state enable inv_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn1 inv_n in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * positive feedback: full inverter forward, long weak keeper back so the
 * input inverter always wins at ss, -20 C
@@ -33,6 +33,4 @@ xclear state rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 p
 * output driver
 xoutp cross back vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xoutn cross back vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-cwire_state state vss 1f
 .ends latch

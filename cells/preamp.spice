@@ -18,9 +18,4 @@ xdiode1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd
 xdiode2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload1 out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload2 out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-cwire_tail tail vss 2f
-cwire_mirror mirror vss 2f
-cwire_out out vss 2f
 .ends preamp
