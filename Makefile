@@ -6,7 +6,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build layout venv test channel budget clean
+.PHONY: build layout pictures venv test channel budget clean
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -42,6 +42,11 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
 
+# The pictures need KLayout's Python module, which $(PYTHON_EXE) has.
+pictures: layout
+	$(PYTHON_EXE) doc/layout_picture.py \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
+
 venv: $(PYTHON)
 
 $(PYTHON): requirements.txt
@@ -49,10 +54,14 @@ $(PYTHON): requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# The pending list is printed whatever the verdict, and the verdict is kept.
-test: build venv
+# Every configuration in signoff/ is run whole, even after one fails, and the
+# pending list is printed whatever the verdicts.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: build layout venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	status=0; signoff run signoff/tomtick.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; done; \
 		echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 channel: build

@@ -10,11 +10,13 @@ Tomtick frames, five conversions back to back from dark to full scale
 * the schematic: run with qfs = 240 fC, 1.25 nA and 1.875 nA gave codes 226 and
 * 151, so crossings after about 224.5 us and 149.5 us, which is 280 fC for both.
 .param qfs=280f
-.param fclk=1meg lux_current=1p
-.param light_192={qfs * fclk / 192 / lux_current}
-.param light_128={qfs * fclk / 128 / lux_current}
-.param light_32={qfs * fclk / 32 / lux_current}
-.param light_4={qfs * fclk / 4 / lux_current}
+* light_sensitivity is the photodiode model's current per unit of the light
+* input, so each light level below is a photocurrent divided by it.
+.param fclk=1meg light_sensitivity=1p
+.param light_192={qfs * fclk / 192 / light_sensitivity}
+.param light_128={qfs * fclk / 128 / light_sensitivity}
+.param light_32={qfs * fclk / 32 / light_sensitivity}
+.param light_4={qfs * fclk / 4 / light_sensitivity}
 .csparam supply={vdd}
 .csparam clock_rate={fclk}
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""FPN budget of the Tomtick channel at ss, -20 C, 1.62 V."""
+"""FPN budget of the Tomtick channel at the corner that its inputs give."""
 
 import argparse
 import math

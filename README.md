@@ -9,13 +9,13 @@ Each channel decides and then sleeps: the latch holds the decision, and the cont
  reset_drain ── vrst ─┐
  reset_gate ─── rst ─[reset_switch]
                       │
- vd ──────────────────┼──────────┬──── inp ┌──────────── comparator ─────────────┐
-                      │          │         │ bias_mirror  preamp  gain_stage  latch├── cross ──┐
-            [integration_cap] [photodiode, │   (ibias)   (PMOS pair)           (pd, rst)      │
-                      │        bench model]└──────────────────────────────────────┘           │
- vss ─────────────────┴──────────┘      vref ── inn                                          │
-                                                                                             │
- clk, start ──── [tomtick_ctrl, SystemVerilog] ◄── crossing ────────────────────────────────┘
+ vd ──────────────────┼──────────┬──── inp ┌───────────────── comparator ─────────────────┐
+                      │          │         │ bias_mirror  preamp  gain_stage  latch       ├── cross ──┐
+            [integration_cap] [photodiode, │ (ibias)      (PMOS   (common     (pd, rst)   │           │
+                      │        bench model]│              pair)   source)                 │           │
+ vss ─────────────────┴──────────┘  vref ──┤ inn                                          │           │
+                                           └──────────────────────────────────────────────┘           │
+ clk, start ──── [tomtick_ctrl, SystemVerilog] ◄── crossing ──────────────────────────────────────────┘
                    reset_gate  reset_drain  pd  code[7:0]  done
 ```
 
@@ -56,7 +56,7 @@ Its last run on a clean clone took 90 s on 8 cores, 69 s of it in the specificat
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing the channel, with its cause and the fix.
-Figures are schematic runs of `signoff sim` with estimated wire loads unless an entry says otherwise.
+The Tomtick comparator is a PMOS pair with an NMOS mirror load, a common-source gain stage and a latch, biased from the bench's 0.5 uA sink and powered down in the cycle after it decides.
+These notes keep the failures met while sizing, drawing and checking it, each with its cause and fix.
+Figures come from `signoff sim` on the schematic with estimated wire loads, unless an entry names the extracted layout.
 
 ## Latch keeper too strong at ss, -20 C
 
@@ -66,8 +67,7 @@ With a 100 ps output delay d_cosim warned on every clock edge that its time was 
 
 ## Planted power-down fault
 
-The plan's first circuit fault ties the gain-stage load to vbp directly.
-In this design vbp itself is pulled to vdd in power-down, so a load on vbp turns off with it and no row would move.
+A gain-stage load tied to vbp directly is the obvious slip to plant, but here vbp itself is pulled to vdd in power-down, so a load on vbp turns off with it and no row would move.
 The slip that does leave the load on is biasing it from the ibias pin, which is the same node as vbp while the channel is awake (through the pass switch) but is parked on vss in power-down.
 That is the planted fault, and the power-down current at ff_hot rises to 62.6 uA with it.
 
