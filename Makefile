@@ -47,12 +47,15 @@ pictures: layout
 	$(PYTHON_EXE) doc/layout_picture.py \
 		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
 
-venv: $(PYTHON)
+# The venv's python is a link to the system's, whose old time stamp would
+# make it look stale on every call, so a stamp file marks the install.
+venv: $(VENV)/installed
 
-$(PYTHON): requirements.txt
+$(VENV)/installed: requirements.txt
 	rm -rf $(VENV)
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # Every configuration in signoff/ is run whole, even after one fails, and the
 # pending list is printed whatever the verdicts.
@@ -72,3 +75,25 @@ budget: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# Crossings of the specification's supply and temperature ranges, outside CI
+# signoff sim exits non-zero on a missed row as well as on a failed run, and
+# with --corner it holds every row at every corner given, code_mid_typical too.
+# doc/crossings.md says which rows apply at the crossings.
+CROSSINGS_CONFIG  := benches/crossings.toml
+CROSSINGS_CORNERS := ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS_BENCHES := offset response swing frames powerdown
+CROSSINGS_FLAGS   ?=
+CROSSINGS_JOBS    ?= 4
+OFFSET_SAMPLES    ?= 300
+
+.PHONY: crossings offset-long
+
+crossings: build
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
+		--samples 0 -j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/corners
+
+offset-long: venv
+	signoff sim $(CROSSINGS_CONFIG) offset --corner tt,ss_cold --samples $(OFFSET_SAMPLES) \
+		-j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/offset_long
+	$(PYTHON) model/offset_stats.py $(BUILD)/crossings/offset_long
