@@ -17,7 +17,7 @@ Where that test is not built yet, the row says so and the part is on the pending
    * - On a 2 mV/us ramp every stage sits clipped before the crossing and lags by its own output time constant, so a preamplifier with the gain of long matched devices (near 300) takes 400 to 650 ns at ss, -20 C, 1.62 V against 400 ns.
      - high
      - Budget the delay stage by stage and start the ramp at least 20 mV above each sample's own threshold. The clipped preamplifier output was the bottleneck in the first cut (546 ns). The tail was raised to 2 uA and the gain stage's gate shrunk, giving 265 ns for the worst of 30 samples on the schematic.
-     - response_time (ss_cold, 30 samples); the stage-by-stage run and the three attempts in the design notes. Extracted capacitance waits for the layout.
+     - response_time (ss_cold, 30 samples) on the extracted comparator; the stage-by-stage run and the three attempts in the design notes.
    * - A soft reset ends in weak inversion, so VD0 falls with the photocurrent (25 mV at mid-scale), remembers the previous frame (18 mV) and moves with gate feedthrough. A model with one VD0 misses the 2-code agreement at mid-scale.
      - high
      - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model is to carry the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner.
@@ -45,4 +45,12 @@ Where that test is not built yet, the row says so and the part is on the pending
    * - Matched halves written with m share one mismatch draw, so an ABBA pair written as two m=2 instances gives about 2.8 mV where four instances give 2.0 mV.
      - low
      - Matched devices are separate instances, never m.
-     - offset_sigma (every corner, 30 samples).
+     - offset_sigma (every corner, 30 samples) on the extracted comparator, whose pair is drawn as four separate units, each extracted as two fingers with draws of their own.
+   * - At ss, -20 C, 1.62 V the DC sweeps of the offset and response benches fall back to gmin stepping at up to about 120 of their 401 points, and a latch point found that way need not be the state that the sweep was following.
+     - low
+     - None needed. On five mismatch samples at ss_cold the DC threshold equals the threshold on a 0.01 mV/us transient ramp within 0.042 mV. No node lacks a DC path, and the stepping stops only when the latch keeper's long NMOS is removed, so it is ngspice's Newton iteration around that device.
+     - The ramp run recorded in the design notes and in the crossings record.
+   * - The slow-ramp response is steep in the preamplifier output node's capacitance (about 10 ns per fF at ss_cold), so drawn junctions and wiring could take the worst sample near 400 ns.
+     - medium
+     - The node is drawn short and narrow on the centre line, and each pair unit is two fingers around one drain, which halves its drain junction. The extracted wiring on the node is 6.3 fF.
+     - response_time (ss_cold, 30 samples) on the extracted comparator, and the node's extracted capacitance in the design notes.

@@ -90,3 +90,58 @@ The mid-scale code at tt is now 129.
 On the flush after the dark frame, reset_gate dips back through half the supply for about 14 ps while reset_drain falls on the same edge.
 The frames bench takes each frame's gate fall as the last one before its done, so the dip is not counted as a frame.
 In a B-source, ngspice expands a braced difference such as `{a-b}` term by term, so the frame source names each light step as its own parameter.
+
+## Drawing the comparator
+
+The comparator is drawn by `layout/comparator.tcl` from the PDK's Magic device generators, with the latch as its own cell from `layout/latch.tcl`.
+These are the failures met on the way to a clean DRC and LVS.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A pair unit drawn with 20 um of gate | the generator's `w` is the width of one finger | `w 5 nf 2` for a 10 um unit |
+| LVS short of gain to pd | the latch's pins moved while the pd jog was routed, and the jog ran through the new `in` pin | each latch input comes in on its own metal1 column, at the pin height that `latch_pins` gives |
+| licon.2 and mcon spacing | guard rings of different heights share a side, and their contact rows do not line up | one ring on each shared side keeps its contacts (`grc 0`, `gtc 0`), and the switches' vss is drawn on metal1 |
+| met1.6 (area) | the unused gate contact bars of the L = 0.35 um switches are 0.071 um2 | each is grown to 0.31 x 0.32 um |
+| met1.2 | via1 pads on the pass and park gate bars too near the stripe corners | both vias moved 45 nm outward |
+| `gencell_makecell` stops with "Box tool must be present" | no cell is loaded when the generator runs | load the target cell and set a box first |
+| a latch device placed off its row | with a gate contact on one side, the generator centres the cell on its bounding box, not on the diffusion | the latch places each device from the offset read from the written .mag (31 units for an nfet, 36 for a pfet) |
+| no room for a via1 on a device stripe | a via1 needs 0.26 x 0.32 um of metal1, and the stripes are 0.23 um | latch drain lines narrowed to 0.14 um past the gate contacts, with the via pads in the channel between the rows |
+| 0.79 fF from rst onto the latch input | `in` ran beside `rst` for 5.7 um | the input inverter and park device moved to the latch's left edge, leaving 0.06 fF |
+| implant outside the latch cell | the p-tap implant grows 0.125 um past its diffusion | the tap diffusion starts 0.125 um up |
+
+## Preamplifier output node, extracted
+
+The response on the slow ramp grows by about 10 ns for every femtofarad on the preamplifier output (`pre`), so the node is drawn on the centre line, on one narrow metal2 track, and each pair unit has its two fingers around a single drain.
+Its extracted wiring is 6.27 fF (`signoff extract signoff/comparator.toml comparator`), of which 3.08 fF is to tail, 1.25 fF to inp and 1.16 fF to vss.
+A cut-and-label extraction puts 2.8 fF in the drain stripes of the two inp units, 1.55 fF in the 11 um metal2 track, and 2.3 fF in the centre metal1 drop, the load link and the gain device's gate contact.
+The drain junctions are 2.9 um2 in total, against the 5.8 um2 that the schematic used to carry, and the schematic now has the drawn areas.
+The response at ss_cold went from 235 ns on the schematic with a 2 fF estimated wire load to 228.6 ns nominal on the extracted comparator, so the layout costs no margin.
+
+## DC threshold at ss, -20 C
+
+At ss_cold the DC sweeps of the offset and response benches fall back to dynamic gmin stepping at 53 to 103 of their 401 points, and at the crossings ff, 1.62 V, -20 C and ss with low passives as well.
+A latch point found that way need not be the state that the sweep was following, so the DC threshold was compared with a slow transient ramp on the first five mismatch samples at ss_cold, schematic.
+The decks were signoff's own decks of those samples with two falling ramps added after a latch clear, so the mismatch draw is the bench's.
+
+| Sample | DC threshold | Ramp at 0.04 mV/us | Ramp at 0.01 mV/us | DC less ramp |
+|---|---|---|---|---|
+| 1 | -0.25 mV | -0.232 mV | -0.224 mV | -0.026 mV |
+| 2 | -1.95 mV | -1.970 mV | -1.960 mV | +0.010 mV |
+| 3 | -2.15 mV | -2.202 mV | -2.192 mV | +0.042 mV |
+| 4 | +0.55 mV | +0.578 mV | +0.587 mV | -0.037 mV |
+| 5 | +2.55 mV | +2.564 mV | +2.573 mV | -0.023 mV |
+
+The two ramp rates differ by 0.01 mV, so the delay's share at 0.01 mV/us is about that.
+The DC and ramp thresholds agree within 0.042 mV, inside the sweep's 0.05 mV half step, so the DC threshold stands.
+No node was found without a DC path.
+A 1 GOhm resistor on any of 14 latch and comparator nodes, or on all at once, and swapping the gated inverter's stacks left 67 to 92 stepped points.
+Removing the keeper NMOS (W 0.42 um, L 4 um) removed every one, so the stepping is ngspice's Newton iteration around that long device at -20 C and 1.62 V, and the keeper stays.
+The ramps need Gear integration, because with the trapezoidal rule the latch's inner node rang to -2.3 V near the flip.
+
+## Full scale at high supply with high MIM
+
+At the crossing ff, 1.98 V, 85 C with the MIM and resistors at their high corner, the photocurrent of nominal code 192 saturates at 255 like dark, so codes_monotonic misses there (smallest step 0 codes, `make crossings`).
+VD0 follows the supply less the reset switch's threshold, so VDR is 1.248 V against 1.027 V at tt, and the high MIM adds about 10 % more charge.
+The mid-scale code reads 175 there against 129 at tt, so the full-scale charge is about 1.36 times the typical one, while the codes leave room for 255 / 192 = 1.33.
+No locked corner meets this case, since ff_hot pairs the high supply with a low MIM.
+The fix is a reset level that does not follow the supply, which changes the architecture, so the case is listed as open and the circuit is unchanged.
