@@ -17,29 +17,31 @@ The last two set the passives against the transistors, so the integration capaci
 ## Running them
 
 `benches/crossings.toml` includes the sign-off configuration and adds the five corners, so it reuses its benches and its `[library]`.
-The crossings therefore simulate exactly the netlists that sign-off does, and a block that gets its `layout` key there runs extracted here too.
+The crossings therefore simulate exactly the netlists that sign-off does, with the comparator and the reset switch extracted from their layouts.
 
 ```
-make crossings CROSSINGS_FLAGS=--schematic
+make crossings
 ```
 
-This runs the following, which takes 3 min 16 s at `CROSSINGS_JOBS=2` (the default is 4):
+This runs the following, which took 1 min 55 s at `CROSSINGS_JOBS=6`:
 
 ```
 signoff sim benches/crossings.toml offset response swing frames powerdown \
     --corner ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_cold_rc_low,ff_hot_rc_high \
-    --samples 0 -j 2 --schematic --out build/crossings/corners
+    --samples 0 -j 6 --out build/crossings/corners
 ```
 
-Leave `CROSSINGS_FLAGS` empty to run each block from its layout once it is drawn.
+`CROSSINGS_FLAGS=--schematic` runs every block from its schematic instead.
 The tables and logs are in `build/crossings/corners/spec`.
 The target fails when `signoff sim` does, which covers a run that fails and also a missed row.
 Note that `--corner` moves every row to the corners given, so signoff also holds the mid-scale code to code_mid_typical (112 to 144), a row that applies at tt alone.
 That row is reported as missed at all five crossings and is not a finding, but it does make `make crossings` exit non-zero.
+signoff's summary lines say "on the schematic" because the kit's buffers and the integration capacitor are always schematics, while each run's `cells.spice` holds the comparator and the reset switch as extracted by Magic.
 
-## Results on the schematic
+## Results
 
-Every figure below is from the schematic netlists (`--schematic`) and was made by the command above.
+Every figure below is from the extracted comparator and reset switch, made by the command above.
+A first run on the schematics (`CROSSINGS_FLAGS=--schematic`) gave the same verdicts, with delays 11 to 19 ns shorter and codes within 5 of these.
 Offset and response have no nominal limit.
 We compare them with the mismatch rows as a guide only, since those rows judge a sigma over 30 samples and the worst of 30 samples.
 
@@ -47,27 +49,25 @@ We compare them with the mismatch rows as a guide only, since those rows judge a
 
 | Crossing | offset vos_mv | response delay_ns | Guide |
 |---|---|---|---|
-| ss_cold_1v98 | -0.15 | 200.65 | offset_sigma at most 4 mV, response_time at most 400 ns |
-| ff_hot_1v62 | -0.05 | 230.88 | as above |
-| ff_cold_1v62 | -0.05 | 221.14 | as above |
-| ss_cold_rc_low | -0.15 | 216.03 | as above |
-| ff_hot_rc_high | -0.05 | 226.90 | as above |
+| ss_cold_1v98 | -0.15 | 213.2 | offset_sigma at most 4 mV, response_time at most 400 ns |
+| ff_hot_1v62 | -0.05 | 249.9 | as above |
+| ff_cold_1v62 | -0.05 | 233.8 | as above |
+| ss_cold_rc_low | -0.15 | 228.6 | as above |
+| ff_hot_rc_high | -0.05 | 239.7 | as above |
 
 The offset bench sweeps in 0.1 mV steps and the latch snaps between two points, so vos_mv reads to the midpoint of the step (plus or minus 0.05 mV).
-The nominal offset stays within 0.15 mV of zero and the delay within 231 ns, well inside both guides.
-At ff_cold_1v62 and ss_cold_rc_low the DC sweeps fall back to gmin stepping at 104 and 85 of their 401 points, as they do at ss_cold.
-None of that stepping comes before the first point past the threshold at ss_cold_rc_low, while at ff_cold_1v62 three points near 0.31 V step before it, with the comparator far from its threshold.
-The DC threshold at ss_cold is compared with a slow ramp below.
+The nominal offset stays within 0.15 mV of zero and the delay within 250 ns, well inside both guides.
+At ff_cold_1v62 and ss_cold_rc_low the DC sweeps fall back to gmin stepping, as they do at ss_cold (see below).
 
 ### Integration swing
 
 | Crossing | swing vdr_v | Row | Limit | Result |
 |---|---|---|---|---|
-| ss_cold_1v98 | 1.127 V | integration_swing | at least 0.45 V | met |
-| ff_hot_1v62 | 0.937 V | integration_swing | at least 0.45 V | met |
-| ff_cold_1v62 | 0.849 V | integration_swing | at least 0.45 V | met |
-| ss_cold_rc_low | 0.810 V | integration_swing | at least 0.45 V | met |
-| ff_hot_rc_high | 1.248 V | integration_swing | at least 0.45 V | met |
+| ss_cold_1v98 | 1.125 V | integration_swing | at least 0.45 V | met |
+| ff_hot_1v62 | 0.936 V | integration_swing | at least 0.45 V | met |
+| ff_cold_1v62 | 0.848 V | integration_swing | at least 0.45 V | met |
+| ss_cold_rc_low | 0.809 V | integration_swing | at least 0.45 V | met |
+| ff_hot_rc_high | 1.247 V | integration_swing | at least 0.45 V | met |
 
 ### Frames
 
@@ -75,40 +75,39 @@ The five codes are for dark and for the photocurrents of nominal codes 192, 128,
 
 | Crossing | Codes | code_step_min | cycles_max | code_mid |
 |---|---|---|---|---|
-| ss_cold_1v98 | 255, 237, 158, 40, 6 | 18 | 255 | 158 |
-| ff_hot_1v62 | 255, 158, 105, 26, 4 | 22 | 255 | 105 |
-| ff_cold_1v62 | 255, 142, 95, 24, 4 | 20 | 255 | 95 |
-| ss_cold_rc_low | 255, 139, 92, 23, 4 | 19 | 255 | 92 |
-| ff_hot_rc_high | 255, 255, 175, 44, 6 | 0 | 255 | 175 |
+| ss_cold_1v98 | 255, 242, 161, 40, 6 | 13 | 255 | 161 |
+| ff_hot_1v62 | 255, 162, 108, 27, 4 | 23 | 255 | 108 |
+| ff_cold_1v62 | 255, 146, 97, 25, 4 | 21 | 255 | 97 |
+| ss_cold_rc_low | 255, 142, 95, 24, 4 | 20 | 255 | 95 |
+| ff_hot_rc_high | 255, 255, 179, 45, 7 | 0 | 255 | 179 |
 
 | Figure | Row | Limit | Worst over the crossings | Result |
 |---|---|---|---|---|
 | code_step_min | codes_monotonic | at least 1 code | 0 at ff_hot_rc_high | missed at ff_hot_rc_high, met at the other four |
 | cycles_max | conversion_cycles | at most 256 | 255 | met |
-| code_mid | code_mid | 64 to 192 | 92 to 175 | met |
+| code_mid | code_mid | 64 to 192 | 95 to 179 | met |
 | code_mid | code_mid_typical | 112 to 144 | | tt only, not applied here |
 
 ### Power-down
 
 | Crossing | powerdown ipd_na | Row | Limit | Result |
 |---|---|---|---|---|
-| ss_cold_1v98 | 0.058 nA | powerdown_current | at most 100 nA | met |
-| ff_hot_1v62 | 0.085 nA | powerdown_current | at most 100 nA | met |
-| ff_cold_1v62 | 0.039 nA | powerdown_current | at most 100 nA | met |
-| ss_cold_rc_low | 0.042 nA | powerdown_current | at most 100 nA | met |
-| ff_hot_rc_high | 0.098 nA | powerdown_current | at most 100 nA | met |
+| ss_cold_1v98 | 0.080 nA | powerdown_current | at most 100 nA | met |
+| ff_hot_1v62 | 0.107 nA | powerdown_current | at most 100 nA | met |
+| ff_cold_1v62 | 0.058 nA | powerdown_current | at most 100 nA | met |
+| ss_cold_rc_low | 0.060 nA | powerdown_current | at most 100 nA | met |
+| ff_hot_rc_high | 0.116 nA | powerdown_current | at most 100 nA | met |
 
 ## Missed row at ff_hot_rc_high
 
 At ff_hot_rc_high the photocurrent of nominal code 192 converts to 255, the same code as dark, so code_step_min is 0 against at least 1.
 All 25 runs completed, and no other row is missed.
 The full-scale charge is the capacitance of vd times VDR, and both are at their top here.
-VD0 follows the supply less the reset switch's threshold, so VDR is 1.248 V against 1.027 V at tt (1.22 times).
-The MIM at its high corner adds roughly another 10 %, which is what ss_cold_1v98 shows (code 237 for 194 at tt with VDR 1.10 times as large).
+VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V against about 1.03 V at tt (1.21 times).
+The MIM at its high corner adds roughly another 10 %, which is what ss_cold_1v98 shows (code 242 for the nominal-192 photocurrent).
 Together they need more than 255 cycles for the 192 photocurrent, and the counter saturates.
 The locked corners never meet this case, because ff_hot pairs the high supply with a low MIM and ss_cold pairs the high MIM with a low supply.
-The circuit is unchanged.
-A reset level that does not follow the supply would remove the case.
+A reset level that does not follow the supply would remove the case, and that is a change of architecture, so the case is on the pending list and the circuit is unchanged.
 
 Note that the frames bench also prints hold_cross_min_v of 0 V at ff_hot_rc_high.
 That comes from the saturated frame, where done rises on the counter's last code without a crossing, and no row uses it.
@@ -117,7 +116,8 @@ That comes from the saturated frame, where done rises on the counter's last code
 
 At ss_cold (and at the two cold crossings at 1.62 V) the DC sweeps of the offset and response benches fall back to gmin stepping at 53 to 104 of their 401 points.
 A latch point found that way need not be the state that the sweep was following, so we checked the threshold on a transient ramp.
-The decks are signoff's own decks of the first five mismatch samples at ss_cold, with the sweep kept and two falling ramps added in the same run, so the netlist and the mismatch draw are the bench's.
+The decks are signoff's own schematic decks of the first five mismatch samples at ss_cold, with the sweep kept and two falling ramps added in the same run, so the netlist and the mismatch draw are the bench's.
+The check was not repeated on the extracted comparator, whose extra capacitance does not enter a DC point.
 Each ramp starts 2 mV above the DC threshold after the latch is cleared and ends 2 mV below it, and the threshold is read where cross passes half the supply.
 
 | Sample | DC threshold | Ramp at 0.04 mV/us | Ramp at 0.01 mV/us | DC less ramp at 0.01 mV/us |
@@ -137,15 +137,21 @@ With the default trapezoidal rule the latch's inner node inv_p rang to -2.3 V ne
 ## Offset over 300 samples
 
 The mismatch rows use 30 samples.
-Once the comparator is drawn, we run 300 samples of the offset bench at tt and ss_cold on its extracted netlist to pin down the sigma and its tail:
+This run takes 300 samples of the offset bench at tt and ss_cold on the extracted comparator, to pin down the sigma and its tail.
 
 ```
-make offset-long
+make offset-long CROSSINGS_JOBS=6
 ```
 
-This runs `signoff sim benches/crossings.toml offset --corner tt,ss_cold --samples 300 -j 4 --out build/crossings/offset_long` and then `build/venv/bin/python model/offset_stats.py build/crossings/offset_long`.
+This runs `signoff sim benches/crossings.toml offset --corner tt,ss_cold --samples 300 -j 6 --out build/crossings/offset_long` and then `build/venv/bin/python model/offset_stats.py build/crossings/offset_long`, and took 9 min 6 s.
 The script prints, for each corner, the sigma, its 95 % interval from the chi-square distribution with N - 1 degrees of freedom, and the sample with the largest offset.
 `spec/values.csv` holds only the sigma of each corner, so the script reads each sample's vos_mv from its own run log and fails unless their sigma equals the table's.
-`OFFSET_SAMPLES` sets a smaller count while trying the target, and a run of 4 samples a corner took 24 s at `CROSSINGS_JOBS=2`, so we expect about 15 minutes for 300 samples at 4 cores.
+Its netlist column repeats signoff's, which says "schematic" because of the kit's buffer on the output, while every sample's `cells.spice` holds the comparator as extracted by Magic.
 
-It has not been run on the drawn comparator yet.
+| Corner | Samples | Mean | Sigma | Sigma, 95 % interval | Worst sample | Its offset |
+|---|---|---|---|---|---|---|
+| tt | 300 | 0.117 mV | 2.046 mV | 1.895 to 2.225 mV | 29 | -6.25 mV |
+| ss_cold | 300 | 0.081 mV | 1.993 mV | 1.846 to 2.167 mV | 29 | -6.15 mV |
+
+Both sigmas meet the 4 mV limit of offset_sigma, and the top of each interval is under the 2.5 mV stretch as well.
+The worst sample is the same draw at both corners, about 3 sigma out, as 300 samples should give.
