@@ -103,7 +103,7 @@ The five codes are for dark and for the photocurrents of nominal codes 192, 128,
 At ff_hot_rc_high the photocurrent of nominal code 192 converts to 255, the same code as dark, so code_step_min is 0 against at least 1.
 All 25 runs completed, and no other row is missed.
 The full-scale charge is the capacitance of vd times VDR, and both are at their top here.
-VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V against about 1.03 V at tt (1.21 times).
+VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V against 1.026 V at tt (1.22 times, `signoff sim signoff/tomtick.toml swing --corner tt`).
 The MIM at its high corner adds roughly another 10 %, which is what ss_cold_1v98 shows (code 242 for the nominal-192 photocurrent).
 Together they need more than 255 cycles for the 192 photocurrent, and the counter saturates.
 The locked corners never meet this case, because ff_hot pairs the high supply with a low MIM and ss_cold pairs the high MIM with a low supply.

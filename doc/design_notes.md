@@ -141,7 +141,7 @@ The ramps need Gear integration, because with the trapezoidal rule the latch's i
 ## Full scale at high supply with high MIM
 
 At the crossing ff, 1.98 V, 85 C with the MIM and resistors at their high corner, the photocurrent of nominal code 192 saturates at 255 like dark, so codes_monotonic misses there (smallest step 0 codes, `make crossings`).
-VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V against about 1.03 V at tt, and the high MIM adds about 10 % more charge.
+VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V there against 1.026 V at tt (swing bench, extracted reset switch), and the high MIM adds about 10 % more charge.
 On the extracted comparator the mid-scale code reads 179 there against 132 at tt (the CI run's frames bench), so the full-scale charge is about 1.36 times the typical one, while the codes leave room for 255 / 192 = 1.33.
 No locked corner meets this case, since ff_hot pairs the high supply with a low MIM.
 The fix is a reset level that does not follow the supply, which changes the architecture, so the case is listed as open and the circuit is unchanged.
