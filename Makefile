@@ -89,11 +89,11 @@ OFFSET_SAMPLES    ?= 300
 
 .PHONY: crossings offset-long
 
-crossings: build
+crossings: build layout
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
 		--samples 0 -j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/corners
 
-offset-long: venv
+offset-long: layout venv
 	signoff sim $(CROSSINGS_CONFIG) offset --corner tt,ss_cold --samples $(OFFSET_SAMPLES) \
 		-j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/offset_long
 	$(PYTHON) model/offset_stats.py $(BUILD)/crossings/offset_long

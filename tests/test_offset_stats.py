@@ -106,17 +106,15 @@ def test_garbled_table_fails(tmp_path):
         offset_stats.summarize(tmp_path)
 
 
-def test_garbled_log_fails(tmp_path):
+@pytest.mark.parametrize("sample, text, message", [
+    (2, "vos_mv = failed\n", "tt_sample_2.*is not a number"),
+    (3, "Error: no such vector\n", "expected one vos_mv line, found 0"),
+    (3, "vos_mv = 6.0\n", "sigma from the logs"),
+])
+def test_bad_sample_log_fails(tmp_path, sample, text, message):
     write_run(tmp_path, {"tt": [1.0, 2.0, 3.0]})
-    (tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("vos_mv = failed\n")
-    with pytest.raises(OffsetDataError, match="tt_sample_2.*is not a number"):
-        offset_stats.summarize(tmp_path)
-
-
-def test_log_without_figure_fails(tmp_path):
-    write_run(tmp_path, {"tt": [1.0, 2.0, 3.0]})
-    (tmp_path / "spec" / "offset" / "tt_sample_3" / "run.log").write_text("Error: no such vector\n")
-    with pytest.raises(OffsetDataError, match="expected one vos_mv line, found 0"):
+    (tmp_path / "spec" / "offset" / f"tt_sample_{sample}" / "run.log").write_text(text)
+    with pytest.raises(OffsetDataError, match=message):
         offset_stats.summarize(tmp_path)
 
 
