@@ -16,7 +16,7 @@ Where that test is not built yet, the row says so and the part is on the pending
      - Test or run
    * - On a 2 mV/us ramp every stage sits clipped before the crossing and lags by its own output time constant, so a preamplifier with the gain of long matched devices (near 300) takes 400 to 650 ns at ss, -20 C, 1.62 V against 400 ns.
      - high
-     - Budget the delay stage by stage and start the ramp at least 20 mV above each sample's own threshold. The clipped preamplifier output was the bottleneck in the first cut (546 ns). The tail was raised to 2 uA and the gain stage's gate shrunk, giving 265 ns for the worst of 30 samples on the schematic.
+     - Budget the delay stage by stage and start the ramp at least 20 mV above each sample's own threshold. The clipped preamplifier output was the bottleneck in the first cut (546 ns). The tail was raised to 2 uA and the gain stage's gate shrunk, giving 277 ns for the worst of 30 samples on the schematic and 279.2 ns on the extracted comparator, each in its CI run.
      - response_time (ss_cold, 30 samples) on the extracted comparator; the stage-by-stage run and the three attempts in the design notes.
    * - A soft reset ends in weak inversion, so VD0 falls with the photocurrent (25 mV at mid-scale), remembers the previous frame (18 mV) and moves with gate feedthrough. A model with one VD0 misses the 2-code agreement at mid-scale.
      - high

@@ -29,7 +29,7 @@ The shunt lowers the gain as planned, but its long gates add their capacitance t
 The fix that worked was to raise gm and cut capacitance at the node instead.
 The tail went from 1 uA to 2 uA (four units of the bias diode), and the common-source device shrank to W 0.42 um, L 1 um, since its gate was most of the output node's capacitance and its offset is divided by the preamplifier gain.
 The response became 219 ns at ss_cold, and 249 ns once the latch moved to L = 0.35 um (below).
-Over 30 samples at ss_cold the worst sample is 265 ns.
+Over 30 samples at ss_cold the worst sample was 277 ns in the CI run of that schematic (`signoff run signoff/tomtick.toml`).
 The analog power grows by about 1.8 uW, which the power row has room for.
 
 ## Latch leakage in power-down
@@ -108,6 +108,11 @@ These are the failures met on the way to a clean DRC and LVS.
 | no room for a via1 on a device stripe | a via1 needs 0.26 x 0.32 um of metal1, and the stripes are 0.23 um | latch drain lines narrowed to 0.14 um past the gate contacts, with the via pads in the channel between the rows |
 | 0.79 fF from rst onto the latch input | `in` ran beside `rst` for 5.7 um | the input inverter and park device moved to the latch's left edge, leaving 0.06 fF |
 | implant outside the latch cell | the p-tap implant grows 0.125 um past its diffusion | the tap diffusion starts 0.125 um up |
+
+## Mirror arrangement
+
+The mirror's four units are drawn diode, load, load, diode (xdiode1, xload1, xload2, xdiode2), with the load drains facing the gain device in the middle.
+Both halves then share one centroid, which cancels a linear gradient across the row, where an alternating diode, load, diode, load order leaves the two centroids one unit apart.
 
 ## Preamplifier output node, extracted
 
