@@ -64,7 +64,7 @@ def as_float(text, where):
 
 
 def read_table(folder):
-    """Sample count, sigma and netlist of each corner, from spec/values.csv."""
+    """Sample count and sigma of each corner, from spec/values.csv."""
     path = Path(folder) / "spec" / "values.csv"
     try:
         with path.open(newline="") as handle:
@@ -72,7 +72,7 @@ def read_table(folder):
     except FileNotFoundError:
         raise OffsetDataError(f"{path}: not found, so the offset run has not finished") from None
 
-    columns = {"row", "where", "value", "netlist"}
+    columns = {"row", "where", "value"}
     if not rows or not columns <= set(rows[0]):
         raise OffsetDataError(f"{path}: expected the columns {sorted(columns)} and at least one row")
 
@@ -86,7 +86,6 @@ def read_table(folder):
         table[match["corner"]] = {
             "count": int(match["count"]),
             "sigma": as_float(row["value"], f"{path}, {ROW} at {match['corner']}"),
-            "netlist": row["netlist"],
         }
     if not table:
         raise OffsetDataError(f"{path}: no {ROW} row, so the run had no mismatch samples")
@@ -132,7 +131,6 @@ def summarize(folder):
         sample, value = worst_sample(values)
         summary.append({
             "corner": corner,
-            "netlist": entry["netlist"],
             "samples": len(values),
             "mean": float(np.mean(list(values.values()))),
             "sigma": sigma,
@@ -146,12 +144,12 @@ def summarize(folder):
 
 def markdown(summary):
     lines = [
-        "| Corner | Netlist | Samples | Mean (mV) | Sigma (mV) | Sigma, 95 % interval (mV) | Worst sample | Its offset (mV) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Samples | Mean (mV) | Sigma (mV) | Sigma, 95 % interval (mV) | Worst sample | Its offset (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for entry in summary:
         lines.append(
-            f"| {entry['corner']} | {entry['netlist']} | {entry['samples']} | {entry['mean']:.3f} "
+            f"| {entry['corner']} | {entry['samples']} | {entry['mean']:.3f} "
             f"| {entry['sigma']:.3f} | {entry['low']:.3f} to {entry['high']:.3f} "
             f"| {entry['worst_sample']} | {entry['worst']:.2f} |")
     return "\n".join(lines)

@@ -60,7 +60,6 @@ def test_run_folder_of_known_offsets(tmp_path):
     assert summary["tt"]["sigma"] == pytest.approx(2.58199, rel=1e-5)
     assert summary["ss_cold"]["mean"] == pytest.approx(1.5, rel=1e-9)
     assert summary["ss_cold"]["sigma"] == pytest.approx(1.0, rel=1e-9)
-    assert summary["ss_cold"]["netlist"] == "extracted"
 
 
 # Worst sample

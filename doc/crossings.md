@@ -146,7 +146,7 @@ make offset-long CROSSINGS_JOBS=6
 This runs `signoff sim benches/crossings.toml offset --corner tt,ss_cold --samples 300 -j 6 --out build/crossings/offset_long` and then `build/venv/bin/python model/offset_stats.py build/crossings/offset_long`, and took 9 min 6 s.
 The script prints, for each corner, the sigma, its 95 % interval from the chi-square distribution with N - 1 degrees of freedom, and the sample with the largest offset.
 `spec/values.csv` holds only the sigma of each corner, so the script reads each sample's vos_mv from its own run log and fails unless their sigma equals the table's.
-Its netlist column repeats signoff's, which says "schematic" because of the kit's buffer on the output, while every sample's `cells.spice` holds the comparator as extracted by Magic.
+Every sample's `cells.spice` holds the comparator as extracted by Magic, although signoff's netlist column says "schematic" because of the kit's buffer on the output, so the script leaves that column out.
 
 | Corner | Samples | Mean | Sigma | Sigma, 95 % interval | Worst sample | Its offset |
 |---|---|---|---|---|---|---|
