@@ -6,7 +6,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build layout pictures venv test channel budget clean
+.PHONY: build layout pictures venv test channel budget clean vectors frames flow datasheet
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -69,6 +69,25 @@ test: build layout venv
 
 channel: build
 	signoff sim signoff/tomtick.toml frames --corner tt --samples 0
+
+# Logic bench vectors, from the control's cycle model
+vectors: venv
+	$(PYTHON) model/logic_vectors.py tests/cases/logic_vectors.txt
+
+# Stock OpenROAD flow on the control, into build/flow
+flow:
+	bash flow/run.sh
+
+# Model frames at ss_cold and the datasheet's curves, from the last signoff
+# run of signoff/tomtick.toml
+RUN := $(BUILD)/signoff/tomtick/spec
+
+frames: venv
+	$(PYTHON) model/frames.py --run $(RUN) --pictures doc
+
+datasheet: build layout venv
+	$(PYTHON) doc/datasheet_plots.py $(RUN)
+	$(PYTHON) model/frames.py --run $(RUN) --pictures doc
 
 budget: venv
 	$(PYTHON) model/budget.py

@@ -4,7 +4,6 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked rows.
 They worked by reading and hand calculation.
 Each finding below is a failing case that they could show, with the fix taken into the plan and the test or run that covers it.
-Where that test is not built yet, the row says so and the part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +19,12 @@ Where that test is not built yet, the row says so and the part is on the pending
      - response_time (ss_cold, 30 samples) on the extracted comparator; the stage-by-stage run and the three attempts in the design notes.
    * - A soft reset ends in weak inversion, so VD0 falls with the photocurrent (25 mV at mid-scale), remembers the previous frame (18 mV) and moves with gate feedthrough. A model with one VD0 misses the 2-code agreement at mid-scale.
      - high
-     - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model is to carry the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner.
-     - The frames bench runs a bright frame right after the dark one. model_agreement and the pytest case of the soft-reset law come with the model, which is not built yet.
+     - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model carries the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner. At ss_cold VD0 falls 15.7 mV at mid-scale and the feedthrough is 4.9 mV.
+     - The frames bench runs a bright frame right after the dark one. model_agreement (tt, 1 code) and the pytest case of the soft-reset law with a known answer.
    * - A reset switch drawn as nfet_01v8 still leaves VDR above 0.45 V at ss_cold, so that planted fault would not be caught.
      - high
      - The first circuit fault leaves the gain-stage load on in power-down. The second is the input pair at minimum area, caught by the model's FPN row.
-     - The faults check of signoff run, with the power-down fault planted now. The input-pair fault comes with the model.
+     - The faults check of signoff run, where the power-down fault is caught by powerdown_current and the input pair at minimum size by fpn_comparator.
    * - A current sink on ibias cannot be left open in power-down. With an NMOS pass switch alone the pin falls to about -0.4 V and the sink's current is drawn from vdd through the vbp pull-up.
      - high
      - An NMOS parks ibias on vss in power-down, so the sink stops conducting and nothing is drawn from vdd. The bench's sink is a kit NMOS mirror kept connected.
@@ -33,7 +32,7 @@ Where that test is not built yet, the row says so and the part is on the pending
    * - The dark conversion integrated for exactly 256 cycles against a limit of 256, so the row passed or failed on a buffer skew.
      - medium
      - The window closes on the edge that brings the count to 255 and done rises on that edge, so a dark frame takes 255 cycles. A crossing too late for the synchroniser reads 255.
-     - conversion_cycles (every corner). The logic bench that tests a crossing in the last two cycles is not built yet.
+     - conversion_cycles (every corner), and the logic bench's crossings at 251.5 to 254.5 cycles (codes 253, 254, 255 and 255).
    * - A bright node that runs below 0 V is clamped by the reset switch, and with the drain on vdd its photocurrent would enter the channel's vdd pin and the power figures.
      - medium
      - The reset drain is the separate line vrst. Power and power-down count only the channel's vdd pin.
@@ -46,6 +45,10 @@ Where that test is not built yet, the row says so and the part is on the pending
      - low
      - Matched devices are separate instances, never m.
      - offset_sigma (every corner, 30 samples) on the extracted comparator, whose pair is drawn as four separate units, each extracted as two fingers with draws of their own.
+   * - The frames bench's full-scale charge was set from a frames run at tt, so code_mid_typical met its limit by construction and tested nothing on its own.
+     - medium
+     - The model predicts the full-scale charge and the mid-scale code from its block runs alone and never reads a frames result. It gives 288.3 fC at tt against the frames bench's 280 fC, 3.0 % apart, and the datasheet gives both.
+     - model_agreement (tt): one frame of the whole channel on transistors at the model's own mid-scale photocurrent reads 129 against the model's 128.
    * - At ss, -20 C, 1.62 V the DC sweeps of the offset and response benches fall back to gmin stepping at up to about 120 of their 401 points, and a latch point found that way need not be the state that the sweep was following.
      - low
      - None needed. On five mismatch samples at ss_cold the DC threshold equals the threshold on a 0.01 mV/us transient ramp within 0.042 mV. No node lacks a DC path, and the stepping stops only when the latch keeper's long NMOS is removed, so it is ngspice's Newton iteration around that device.

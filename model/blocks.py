@@ -1,0 +1,200 @@
+"""Block runs of the Tomtick model: small ngspice decks on the signed-off cells."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+CHANNEL = ROOT / "cells" / "channel.spice"
+BENCH_MODELS = [ROOT / "benches" / "photodiode.spice", ROOT / "benches" / "bias_sink.spice"]
+LOGIC = [ROOT / "benches" / "control.spice", ROOT / "benches" / "frame_source.spice"]
+
+# ngspice settings of every block run, as signoff gives its own decks
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+RUN_SECONDS = 600
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BlockRunError(RuntimeError):
+    """A block run failed, or its output lacks a figure or holds a garbled one."""
+
+
+# Reading ngspice output
+
+def parse_figures(text, names):
+    """Figures printed as 'name = number', one each. Every name must be there once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BlockRunError(f"{name} printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BlockRunError(f"{name} = {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise BlockRunError(f"{name} = {value} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockRunError(f"missing from the output: {', '.join(missing)}")
+    return found
+
+
+# Writing and running decks
+
+def channel_subcircuit():
+    # The channel's blocks come from the signed-off netlist, so its includes go.
+    lines = CHANNEL.read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def logic_subcircuits():
+    # The control's d_cosim library is named from the project root, which
+    # signoff fills in for its own decks as $ROOT.
+    text = "\n".join(path.read_text() for path in LOGIC)
+    return text.replace("$ROOT", str(ROOT))
+
+
+def write_deck(template, folder, header, netlist, params, channel=True, logic=False):
+    title, _, body = (DECKS / template).read_text().partition("\n")
+    parts = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    parts += [f".include {path}" for path in BENCH_MODELS]
+    if channel:
+        parts.append(channel_subcircuit())
+    if logic:
+        parts.append(logic_subcircuits())
+    for name, value in params.items():
+        parts.append(f".param {name}={value:.9g}")
+        parts.append(f".csparam {name}={value:.9g}")
+    parts.append(body)
+    path = Path(folder) / template
+    path.write_text("\n".join(parts))
+    return path
+
+
+def run_deck(path, names):
+    path = Path(path)
+    folder = path.parent
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = path.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise BlockRunError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockRunError(f"{path.name} ran past {RUN_SECONDS} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockRunError(f"{path.name}: ngspice exited {result.returncode}, see {log}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if errors:
+        raise BlockRunError(f"{path.name}: {errors[0]}")
+    try:
+        return parse_figures(result.stdout, names)
+    except BlockRunError as error:
+        raise BlockRunError(f"{path.name}: {error}, see {log}") from None
+
+
+# Parameters of one pixel from its block runs
+
+# Photocurrents of the soft-reset law and the charge ramp. The law is fitted
+# through dark and two currents that bracket mid-scale and the bright end, and
+# the ramp is fast enough to keep the run short but slow next to the
+# comparator's input time constants.
+RESET_CURRENTS = (2e-9, 20e-9)
+RAMP_CURRENT = 60e-9
+RAMP_LEVELS = 9
+LEAKAGE_LOW = 0.35
+
+VREF = 0.3
+FCLK = 1e6
+
+
+@dataclass(frozen=True)
+class Measured:
+    pixel: "object"
+    figures: dict
+
+
+def nominal_header(header, folder):
+    """The kit header with device mismatch off, for the corner's nominal pixel."""
+    text = Path(header).read_text()
+    switched = re.sub(r"(?m)^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text)
+    path = Path(folder) / "nominal_header.spice"
+    path.write_text(switched)
+    return path, switched != text
+
+
+def measure(header, netlist, folder, noise=True):
+    """Runs the block decks in folder and returns the pixel with its raw figures."""
+    from pixel import Pixel, fit_soft_reset, node_from_ramp
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    low, high = RESET_CURRENTS
+
+    ramp_names = [f"ramp_{kind}_{index}" for index in range(RAMP_LEVELS) for kind in ("level", "time")]
+    reset = run_deck(write_deck("reset.spice", folder, header, netlist,
+                                {"light_low": low, "light_high": high, "ramp_current": RAMP_CURRENT}),
+                     ["end_dark_v", "open_dark_v", "end_low_v", "end_high_v", *ramp_names])
+
+    # Mid-scale slope: the dark swing to the reference in 128 clock periods
+    slope = (reset["open_dark_v"] - VREF) * FCLK / 128
+    comparator = run_deck(write_deck("comparator.spice", folder, header, netlist, {"slope": slope},
+                                     channel=False),
+                          ["threshold_v", "delay_s"])
+
+    leakage = run_deck(write_deck("leakage.spice", folder, header, netlist,
+                                  {"level_high": reset["open_dark_v"], "level_low": LEAKAGE_LOW}),
+                       ["node_high_a", "dark_high_a", "node_low_a", "dark_low_a"])
+
+    figures = {**reset, **comparator, **leakage, "slope_v_per_s": slope}
+    if noise:
+        figures.update(run_deck(write_deck("noise.spice", folder, header, netlist,
+                                           {"threshold": comparator["threshold_v"]}, channel=False),
+                                ["input_noise_v", "output_noise_v"]))
+
+    soft_reset = fit_soft_reset(reset["end_dark_v"], (low, reset["end_low_v"]), (high, reset["end_high_v"]),
+                                feedthrough=reset["end_dark_v"] - reset["open_dark_v"])
+
+    # The holding source's current is negative when it feeds the node, so the
+    # node's dark current is its negative.
+    node = node_from_ramp([reset[f"ramp_level_{index}"] for index in range(RAMP_LEVELS)],
+                          [reset[f"ramp_time_{index}"] for index in range(RAMP_LEVELS)],
+                          RAMP_CURRENT,
+                          [LEAKAGE_LOW, reset["open_dark_v"]],
+                          [-leakage["node_low_a"], -leakage["node_high_a"]])
+
+    pixel = Pixel(reset=soft_reset, node=node, threshold=comparator["threshold_v"],
+                  delay=comparator["delay_s"], fclk=FCLK)
+    return Measured(pixel=pixel, figures=figures)
+
+
+def photodiode_dark_current(figures):
+    """The photodiode's own dark current, the intercept of its current against vd.
+
+    The simulator's gmin conductance across the junction adds a current that
+    grows with vd and dwarfs the dark current when cold, so the two levels
+    separate them.
+    """
+    high = figures["open_dark_v"]
+    current_high = -figures["dark_high_a"]
+    current_low = -figures["dark_low_a"]
+    conductance = (current_high - current_low) / (high - LEAKAGE_LOW)
+    return current_low - conductance * LEAKAGE_LOW

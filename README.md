@@ -21,45 +21,59 @@ Each channel decides and then sleeps: the latch holds the decision, and the cont
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone at commit 255adad, which ran `signoff run` whole on the three configurations in `signoff/`.
-The comparator and the reset switch are drawn, and every row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
+Every figure below comes from `signoff run signoff/tomtick.toml`, run whole with the other two configurations by `.ci/run`.
+The comparator and the reset switch are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The integration capacitor, the kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
+The model rows take their parameters from block runs on the same extracted netlists.
 
-| Row | Limit | Figure | Corner | Netlist | Configuration and bench |
+| Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| offset_sigma | at most 4 mV | 2.32 mV (2.20 to 2.32 over the corners) | worst at ff_hot, 30 samples each | extracted | comparator and tomtick, offset |
-| response_time | at most 400 ns | 279.2 ns, worst of 30 samples | ss_cold | extracted | tomtick, response |
-| integration_swing | at least 0.45 V | 0.805 V | ss_cold | extracted | reset_switch and tomtick, swing |
-| codes_monotonic | at least 1 code | smallest code step 24 codes | worst at ss_cold | extracted | tomtick, frames |
-| conversion_cycles | at most 256 | 255 | every corner | extracted | tomtick, frames |
-| code_mid | 64 to 192 | 114 to 149 | ss_cold, ff_hot | extracted | tomtick, frames |
-| code_mid_typical | 112 to 144 | 132 | tt | extracted | tomtick, frames |
-| analog_power | at most 10 uW | 4.50 uW | tt | extracted | tomtick, power |
-| powerdown_current | at most 100 nA | 0.117 nA | ff_hot | extracted | tomtick, powerdown |
-| offset_sigma_stretch | at most 2.5 mV (stretch) | 2.32 mV | worst at ff_hot | extracted | tomtick, offset |
-| fpn_comparator, model_agreement | | not measured, the model is not built yet | | | |
-| logic_bench, logic_reset, flow rows | | not measured, the logic bench and flow are not built yet | | | |
+| offset_sigma | at most 4 mV | 2.32 mV (2.20 to 2.32 over the corners) | worst at ff_hot, 30 samples each | extracted | offset |
+| response_time | at most 400 ns | 279.2 ns, worst of 30 samples | ss_cold | extracted | response |
+| integration_swing | at least 0.45 V | 0.805 V | ss_cold | extracted | swing |
+| codes_monotonic | at least 1 code | smallest code step 24 codes | worst at ss_cold | extracted | frames |
+| conversion_cycles | at most 256 | 255 | every corner | extracted | frames |
+| code_mid | 64 to 192 | 114 to 149 | ss_cold, ff_hot | extracted | frames |
+| code_mid_typical | 112 to 144 | 132 | tt | extracted | frames |
+| analog_power | at most 10 uW | 4.50 uW | tt | extracted | power |
+| powerdown_current | at most 100 nA | 0.117 nA | ff_hot | extracted | powerdown |
+| fpn_comparator | at most 0.5 % | 0.130 %, sigma of 60 samples | ss_cold | model on extracted block runs | model |
+| model_agreement | at most 2 codes | 1 code (model 128, transistors 129) | tt | model and extracted | agreement |
+| logic_bench | 0 failures | 0 of 27 held codes and 3109 edges | Icarus | logic | logic |
+| logic_reset | 0 unknown bits | 0 | Icarus | logic | logic |
+| flow_violations | 0 | 0 | sky130hd | OpenROAD flow | flow |
+| flow_setup_slack | at least 0 ns | 4.39 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
+| flow_hold_slack | at least 0 ns | 0.12 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
+| offset_sigma_stretch | at most 2.5 mV (stretch) | 2.32 mV | worst at ff_hot | extracted | offset |
+| fpn_comparator_stretch | at most 0.3 % (stretch) | 0.130 % | ss_cold | model | model |
 
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
 The comparator takes 992.7 um2 and the reset switch 15.4 um2.
 The five codes of the frames bench are 255, 199, 132, 33 and 5 at tt, 255, 172, 114, 29 and 5 at ss_cold, and 255, 223, 149, 37 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
-The planted faults are caught: the swapped pair gate by LVS of the comparator, and the gain-stage load biased from ibias by powerdown_current (62.6 uA at ff_hot in the faults check).
+The model predicts a typical full-scale charge of 288.3 fC from its block runs alone, against the 280 fC that the frames bench uses.
+Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
+The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input, or 0.034 LSB at half scale.
 
+The four planted faults are all caught:
+
+| Fault | Caught by |
+|---|---|
+| a pair unit's gate on inn in the comparator layout | LVS of the comparator |
+| the gain-stage load biased from ibias instead of vbp | powerdown_current |
+| the input pair drawn and netlisted at minimum size | fpn_comparator |
+| a counter that wraps instead of saturating | logic_bench |
+
+`doc/datasheet.md` gives the channel's ports, timing and figures with its curves.
 Two records are kept outside CI, in `doc/crossings.md`.
 The shortest bench of each block was run at the crossings of the supply and temperature ranges (`make crossings`), where codes_monotonic misses at ff, 1.98 V, 85 C with the MIM at its high corner.
 A 300-sample offset run on the extracted comparator (`make offset-long`) gave 2.05 mV at tt and 1.99 mV at ss_cold.
-Open rows and parts still to build are listed in `signoff/pending`, which CI prints.
-
-| Layout | Picture |
-|---|---|
-| comparator | `doc/comparator_layout.png` |
-| reset switch | `doc/reset_switch_layout.png` |
+Open items are listed in `signoff/pending`, which CI prints.
 
 ## Configurations
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
-| signoff/tomtick.toml | models | reset_switch and comparator from their layouts, integration_cap from its schematic | every row of the specification |
+| signoff/tomtick.toml | models | reset_switch and comparator from their layouts, integration_cap from its schematic | every row of the specification, with the model, logic and flow as command benches |
 | signoff/comparator.toml | analog | comparator | offset_sigma, with DRC, LVS and extraction |
 | signoff/reset_switch.toml | analog | reset_switch | integration_swing, with DRC, LVS and extraction |
 
@@ -67,7 +81,7 @@ Each includes its locked limits file, copied from the shared lock.
 
 ## Running it
 
-The project needs the tools of the SKY130 chip machine on `PATH` (ngspice 45 with XSPICE and `vlnggen`, Verilator, Magic, Netgen, KLayout, and `signoff`, the project's sign-off command), the SKY130 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed into `build/venv` from `requirements.txt`).
+The project needs the tools of the SKY130 chip machine on `PATH` (ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenSTA, and `signoff`, the project's sign-off command), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy, scipy, matplotlib and pytest (installed into `build/venv` from `requirements.txt`).
 
 ```
 make layout        # builds build/gds/comparator.gds and build/gds/reset_switch.gds with Magic
@@ -76,6 +90,10 @@ make test          # pytest, then signoff run on every configuration in signoff/
 make pictures      # the layout pictures in doc/, with KLayout's Python module ($PYTHON_EXE)
 make crossings     # the crossings of the supply and temperature ranges, outside CI
 make offset-long   # 300 samples of the offset bench at tt and ss_cold, outside CI
+make vectors       # the logic bench's vectors in tests/cases/, from the control's cycle model
+make flow          # the stock OpenROAD flow on the control, into build/flow
+make frames        # the model's 22 x 22 frames at ss_cold, from the last signoff run
+make datasheet     # the datasheet's curves in doc/, from the last signoff run and model runs
 ```
 
 `make budget` prints the error budget of `model/budget.py`.
@@ -91,8 +109,9 @@ The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is s
 | cells | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout | the Magic scripts that draw the comparator, its latch and the reset switch |
 | rtl | the conversion control and its d_cosim wrapper |
-| benches | the ngspice decks of the rows, the bench models (photodiode, bias sink, control co-simulation, frame source), and the configuration of the crossings |
-| model | the error budget and its inputs, and the statistics of the long offset run |
+| benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, and the configuration of the crossings |
+| flow | the OpenROAD flow's configuration, constraints and script, and its report reader |
+| model | the pixel equation and its block runs, the FPN and agreement commands, the 22 x 22 frames, the control's cycle model and vector generator, the error budget, and the statistics of the long offset run |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest cases and the planted faults |
-| doc | the design review table, the design notes, the crossings record, and the layout pictures with their script |
+| doc | the datasheet with its curves and their script, the design review table, the design notes, the crossings record, and the layout pictures with their script |
