@@ -21,7 +21,7 @@ Each channel decides and then sleeps: the latch holds the decision, and the cont
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tomtick.toml`, run whole with the other two configurations by `.ci/run`.
+Every figure below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 86ad17a, which ran the three configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
 The comparator and the reset switch are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The integration capacitor, the kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -98,7 +98,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last run on a clean clone took 333 s on 8 cores.
+Its last run on a clean clone took 967 s on 8 cores, of which the tomtick configuration's rows took 443 s and its planted faults 397 s.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

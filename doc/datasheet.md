@@ -79,7 +79,7 @@ The wake-up from power-down is exercised at the start of every frame of the fram
 
 ## Performance
 
-Every figure in this table comes from one run of `signoff run signoff/tomtick.toml`, the run of the CI check, with its benches named in the last column.
+Every figure in this table comes from `signoff run signoff/tomtick.toml` in the CI run on a clean clone at commit 86ad17a, with its benches named in the last column.
 Where a row is set at one corner only, the typical column gives that corner's figure.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Source | Bench |

@@ -175,6 +175,9 @@ The photodiode's dark current is taken as the intercept of its current at the tw
 The first comparator deck swept only 15 mV either side of the reference, so a comparator tens of millivolts off would have stopped the model with a failed measure instead of giving a figure.
 The sweep now goes 120 mV either side in three steps (4 mV, 0.5 mV, 0.05 mV), which finds the same threshold to 0.025 mV on a good sample.
 
+The model bench writes each sample's pixel, and the corner's nominal one, to `pixel.json` in that sample's run folder.
+`make frames` reads the count of samples and the fpn_comparator figure from the last run's `values.csv` and each term's sigma from those files of the same run, because signoff's `values.csv` holds only the rows' figures and not the extra terms.
+
 In the CI run (`signoff run signoff/tomtick.toml`, model bench, 60 samples at ss_cold) the comparator's FPN is 0.130 % against the budget's 0.15 %, the reset threshold's 0.145 % against 0.17 %, and CD's 0.028 % against 0.02 %, so the budget's terms hold on the extracted blocks.
 The input pair at minimum size, planted as a fault, gives 1.18 % in the same row.
 
@@ -184,3 +187,11 @@ The frames bench's `qfs` of 280 fC was set from a frames run at tt, so it cannot
 The agreement bench's block runs at tt predict 288.3 fC (a mid-scale photocurrent of 2.252 nA), 3.0 % above it, without reading any frames result.
 At that photocurrent one frame of the whole channel on transistors gives 129 against the model's 128.
 The two charges are within 5 %, so the frames bench keeps its 280 fC, and its mid-scale code at tt (132) is what the model predicts for 2.1875 nA within a code.
+
+The model sees the same case from its block runs alone.
+`signoff sim benches/crossings.toml model --corner ff_hot_rc_high,tt --samples 0` gives a full-scale charge of 391.0 fC at that crossing against 288.3 fC at tt, a ratio of 1.356, with VD0 at 1.547 V against 1.326 V and CD at 315.4 fF against 282.8 fF.
+The ways out that stay inside the specified channel were weighed on these figures, and none closes the 2 % that is missing.
+A longer soft reset raises VD0 by the same few tens of millivolts at every corner, which lowers the ratio by well under 1 %.
+A smaller MIM share of CD would cut the capacitor's 10 % corner spread, but the photodiode junction then sets CD, with its own spread, and the swing term alone is 1.215.
+A hard reset to the drain line would bring the swing's ratio to about 1.12, but it needs a PMOS or a boosted gate, and the specification sets a low-threshold NMOS soft reset.
+A reset level taken from a reference is the remaining fix, and it changes the architecture, so it waits for the next revision and its review.
