@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from pixel import Pixel, fit_soft_reset, node_from_ramp
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 CHANNEL = ROOT / "cells" / "channel.spice"
@@ -128,7 +130,7 @@ FCLK = 1e6
 
 @dataclass(frozen=True)
 class Measured:
-    pixel: "object"
+    pixel: Pixel
     figures: dict
 
 
@@ -143,8 +145,6 @@ def nominal_header(header, folder):
 
 def measure(header, netlist, folder, noise=True):
     """Runs the block decks in folder and returns the pixel with its raw figures."""
-    from pixel import Pixel, fit_soft_reset, node_from_ramp
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     low, high = RESET_CURRENTS
@@ -173,13 +173,15 @@ def measure(header, netlist, folder, noise=True):
     soft_reset = fit_soft_reset(reset["end_dark_v"], (low, reset["end_low_v"]), (high, reset["end_high_v"]),
                                 feedthrough=reset["end_dark_v"] - reset["open_dark_v"])
 
-    # The holding source's current is negative when it feeds the node, so the
-    # node's dark current is its negative.
+    # The holding sources' currents are negative when they feed the node. The
+    # node's dark current is the channel's and the photodiode's together, since
+    # the leakage deck holds the two apart.
     node = node_from_ramp([reset[f"ramp_level_{index}"] for index in range(RAMP_LEVELS)],
                           [reset[f"ramp_time_{index}"] for index in range(RAMP_LEVELS)],
                           RAMP_CURRENT,
                           [LEAKAGE_LOW, reset["open_dark_v"]],
-                          [-leakage["node_low_a"], -leakage["node_high_a"]])
+                          [-(leakage["node_low_a"] + leakage["dark_low_a"]),
+                           -(leakage["node_high_a"] + leakage["dark_high_a"])])
 
     pixel = Pixel(reset=soft_reset, node=node, threshold=comparator["threshold_v"],
                   delay=comparator["delay_s"], fclk=FCLK)

@@ -61,9 +61,8 @@ def main():
 
     photocurrent, changes = terms(nominal.pixel, sample.pixel, dark_offset)
     pixel = sample.pixel
-    swing_bottom = pixel.threshold
-    cd_mid = pixel.node.cd(swing_bottom)
-    code_per_volt = pixel.fclk * cd_mid / photocurrent
+    # A threshold error of dv moves the crossing by CD dv / I.
+    code_per_volt = pixel.fclk * pixel.node.cd(pixel.threshold) / photocurrent
     noise = sample.figures["input_noise_v"]
     vd0 = pixel.reset.level(0.0)
 

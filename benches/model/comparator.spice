@@ -47,10 +47,12 @@ let t_end = t_cross + 2u
 let ramp_end = $top_level - slope * (t_end - 3u)
 alter @vin[pwl] = [ 0 $top_level 3u $top_level $&t_end $&ramp_end ]
 tran 2n $&t_end 0 5n
-let top = 0.9 * v(vdd)[0]
+* The control's input bridge switches at half the supply, so the delay that
+* counts is to there, not to the full level of the response row.
+let half = v(vdd)[0] / 2
 meas tran t_threshold when v(inp)=$threshold fall=1
-meas tran t_full when v(cross)=$&top rise=1
-let delay_s = t_full - t_threshold
+meas tran t_seen when v(cross)=$&half rise=1
+let delay_s = t_seen - t_threshold
 echo "delay_s = $&delay_s"
 .endc
 .end
