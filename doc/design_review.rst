@@ -47,7 +47,7 @@ Each finding below is a failing case that they could show, with the fix taken in
      - offset_sigma (every corner, 30 samples) on the extracted comparator, whose pair is drawn as four separate units, each extracted as two fingers with draws of their own.
    * - The frames bench's full-scale charge was set from a frames run at tt, so code_mid_typical met its limit by construction and tested nothing on its own.
      - medium
-     - The model predicts the full-scale charge and the mid-scale code from its block runs alone and never reads a frames result. It gives 288.3 fC at tt against the frames bench's 280 fC, 3.0 % apart, and the datasheet gives both.
+     - The model predicts the full-scale charge and the mid-scale code from its block runs alone and never reads a frames result. It gives 288.2 fC at tt against the frames bench's 280 fC, 2.9 % apart, and the datasheet gives both.
      - model_agreement (tt): one frame of the whole channel on transistors at the model's own mid-scale photocurrent reads 129 against the model's 128.
    * - At ss, -20 C, 1.62 V the DC sweeps of the offset and response benches fall back to gmin stepping at up to about 120 of their 401 points, and a latch point found that way need not be the state that the sweep was following.
      - low

@@ -21,7 +21,7 @@ Each channel decides and then sleeps: the latch holds the decision, and the cont
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 86ad17a, which ran the three configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
+Every figure below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 5d22506, which ran the three configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
 The comparator and the reset switch are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The integration capacitor, the kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -50,7 +50,7 @@ The model rows take their parameters from block runs on the same extracted netli
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
 The comparator takes 992.7 um2 and the reset switch 15.4 um2.
 The five codes of the frames bench are 255, 199, 132, 33 and 5 at tt, 255, 172, 114, 29 and 5 at ss_cold, and 255, 223, 149, 37 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
-The model predicts a typical full-scale charge of 288.3 fC from its block runs alone, against the 280 fC that the frames bench uses.
+The model predicts a typical full-scale charge of 288.2 fC from its block runs alone, against the 280 fC that the frames bench uses.
 Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
 The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input, or 0.034 LSB at half scale.
 
@@ -98,7 +98,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last run on a clean clone took 967 s on 8 cores, of which the tomtick configuration's rows took 443 s and its planted faults 397 s.
+Its last run on a clean clone took 883 s on 8 cores, of which the tomtick configuration's rows took 400 s and its planted faults 352 s.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

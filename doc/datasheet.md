@@ -79,7 +79,7 @@ The wake-up from power-down is exercised at the start of every frame of the fram
 
 ## Performance
 
-Every figure in this table comes from `signoff run signoff/tomtick.toml` in the CI run on a clean clone at commit 86ad17a, with its benches named in the last column.
+Every figure in this table comes from `signoff run signoff/tomtick.toml` in the CI run on a clean clone at commit 5d22506, with its benches named in the last column.
 Where a row is set at one corner only, the typical column gives that corner's figure.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Source | Bench |
@@ -119,7 +119,7 @@ These are the sigmas over the 60 samples of the model bench at ss_cold in the CI
 
 | Term | Sigma of the code change | Sigma of the parameter |
 |---|---|---|
-| comparator (offset and delay), the fpn_comparator row | 0.130 % | 2.02 mV threshold, 11.6 ns delay |
+| comparator (offset and delay), the fpn_comparator row | 0.130 % | 2.02 mV threshold, 11.7 ns delay |
 | reset threshold (VD0) | 0.145 % | 2.33 mV |
 | CD (MIM and junctions) | 0.028 % | 0.18 fF of 310.7 fF |
 | dark current | below 0.0001 % | 20 % of 0.24 fA, a design assumption for the photodiode |
@@ -132,8 +132,8 @@ The dark frame reads 255 in every pixel, since a dark pixel saturates at ss_cold
 ## Full-scale charge and noise
 
 The model predicts the typical full-scale charge from its block runs alone, as the charge qfs for which a photocurrent qfs fclk / 128 gives code 128.
-In the agreement bench at tt it is 288.3 fC (a photocurrent of 2.252 nA), against the 280 fC that the frames bench uses and that was set from a frames run at tt.
-The two differ by 3.0 %.
+In the agreement bench at tt it is 288.2 fC (a photocurrent of 2.252 nA), against the 280 fC that the frames bench uses and that was set from a frames run at tt.
+The two differ by 2.9 %.
 At that photocurrent the model predicts code 128 and one frame of the whole channel on transistors, with the logic acting, gives 129.
 
 The comparator's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.

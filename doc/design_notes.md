@@ -168,10 +168,13 @@ The code is floor(fclk t) + 2, saturated at 255, as the control counts, so the c
 Each sample's runs are repeated with the kit's mismatch switch off, which gives that corner's nominal pixel, and each term is the code change at half scale when one of the sample's own parameters replaces the nominal one.
 Half scale is the photocurrent whose nominal continuous code is 128 at that corner.
 
-Two things in the block runs were not as expected.
-The node's current in the dark is about 1.1 pA at 1.1 V at every corner, which is ngspice's gmin across the junctions and not a device current (the photodiode's own dark current is 0.24 fA at -20 C).
-It is 0.06 % of the mid-scale photocurrent, and the frames on transistors carry the same gmin, so the model keeps it as measured.
+Three things in the block runs were not as expected.
+The node's current in the dark at VD0 is 2.2 pA at ss_cold, about half from the channel and half from the photodiode, and nearly all of it is ngspice's gmin across the junctions, not a device current (the photodiode's own dark current is 0.24 fA at -20 C).
+It is 0.1 % of the mid-scale photocurrent, and the frames on transistors carry the same gmin, so the model keeps it as measured.
 The photodiode's dark current is taken as the intercept of its current at the two held levels, which removes the gmin part.
+The leakage deck holds the channel and the photodiode on separate sources, and the first cut of the model summed only the channel's, so it left out half of this current.
+It now takes both, which moved the full-scale charge at tt by 0.04 %.
+The comparator's delay is taken to half the supply on `cross`, where the control's input bridge switches, and not to the 90 % level of the response row, which is about 2 ns later.
 The first comparator deck swept only 15 mV either side of the reference, so a comparator tens of millivolts off would have stopped the model with a failed measure instead of giving a figure.
 The sweep now goes 120 mV either side in three steps (4 mV, 0.5 mV, 0.05 mV), which finds the same threshold to 0.025 mV on a good sample.
 
@@ -184,12 +187,12 @@ The input pair at minimum size, planted as a fault, gives 1.18 % in the same row
 ## Full-scale charge from block runs
 
 The frames bench's `qfs` of 280 fC was set from a frames run at tt, so it cannot test the mid-scale code on its own.
-The agreement bench's block runs at tt predict 288.3 fC (a mid-scale photocurrent of 2.252 nA), 3.0 % above it, without reading any frames result.
+The agreement bench's block runs at tt predict 288.2 fC (a mid-scale photocurrent of 2.252 nA), 2.9 % above it, without reading any frames result.
 At that photocurrent one frame of the whole channel on transistors gives 129 against the model's 128.
 The two charges are within 5 %, so the frames bench keeps its 280 fC, and its mid-scale code at tt (132) is what the model predicts for 2.1875 nA within a code.
 
 The model sees the same case from its block runs alone.
-`signoff sim benches/crossings.toml model --corner ff_hot_rc_high,tt --samples 0` gives a full-scale charge of 391.0 fC at that crossing against 288.3 fC at tt, a ratio of 1.356, with VD0 at 1.547 V against 1.326 V and CD at 315.4 fF against 282.8 fF.
+`signoff sim benches/crossings.toml model --corner ff_hot_rc_high,tt --samples 0` gives a full-scale charge of 389.8 fC at that crossing against 288.2 fC at tt, a ratio of 1.353, with VD0 at 1.547 V against 1.326 V and CD at 315.4 fF against 282.8 fF.
 The ways out that stay inside the specified channel were weighed on these figures, and none closes the 2 % that is missing.
 A longer soft reset raises VD0 by the same few tens of millivolts at every corner, which lowers the ratio by well under 1 %.
 A smaller MIM share of CD would cut the capacitor's 10 % corner spread, but the photodiode junction then sets CD, with its own spread, and the swing term alone is 1.215.
