@@ -15,12 +15,12 @@ SHOWN_MISMATCHES = 20
 
 SUMMARY = ("vectors", "codes", "reset_checks", "failures", "unknown_bits")
 SUMMARY_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\d+)$")
-MISMATCH = re.compile(r"^mismatch edge=\d+ case=\d+ when=(before|after) signal=\w+ "
+MISMATCH = re.compile(r"^mismatch edge=\d+ case=\d+ when=(before|falling|after) signal=\w+ "
                       r"expected=\d+ got=\S+$")
 UNKNOWN = re.compile(r"^unknown edge=\d+ case=\d+ when=(before|after) bits=(?P<bits>\d+) "
-                     r"outputs=[01xzXZ]{12}$")
-VECTOR_FIELDS = 10
-DONE_FIELD = 8
+                     r"outputs=[01xzXZ]{14}$")
+VECTOR_FIELDS = 13
+DONE_FIELD = 11
 
 
 class LogicReportError(ValueError):

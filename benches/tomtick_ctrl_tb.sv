@@ -10,9 +10,12 @@ module tomtick_ctrl_tb;
   logic       rst_n;
   logic       start;
   logic       crossing;
+  logic       az_mode;
   logic       reset_gate;
   logic       reset_drain;
   logic       pd;
+  logic       az;
+  logic       ref_phase;
   logic [7:0] code;
   logic       done;
 
@@ -26,9 +29,12 @@ module tomtick_ctrl_tb;
   int    rst_n_row;
   int    start_row;
   int    crossing_row;
+  int    az_mode_row;
   int    reset_gate_row;
   int    reset_drain_row;
   int    pd_row;
+  int    az_row;
+  int    ref_row;
   int    done_row;
   int    code_row;
   int    vectors      = 0;
@@ -50,14 +56,16 @@ module tomtick_ctrl_tb;
     compare("reset_gate", when, {7'd0, reset_gate}, reset_gate_row);
     compare("reset_drain", when, {7'd0, reset_drain}, reset_drain_row);
     compare("pd", when, {7'd0, pd}, pd_row);
+    compare("az", when, {7'd0, az}, az_row);
+    compare("ref", when, {7'd0, ref_phase}, ref_row);
     compare("done", when, {7'd0, done}, done_row);
     compare("code", when, code, code_row);
   endtask
 
   task automatic count_unknown(string when);
-    logic [11:0] outputs;
+    logic [13:0] outputs;
     int          bits;
-    outputs = {reset_gate, reset_drain, pd, done, code};
+    outputs = {reset_gate, reset_drain, pd, az, ref_phase, done, code};
     bits = 0;
     foreach (outputs[i]) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) bits++;
@@ -75,6 +83,7 @@ module tomtick_ctrl_tb;
     if (vectors > 0) @(negedge clk);
     start    = start_row[0];
     crossing = crossing_row[0];
+    az_mode  = az_mode_row[0];
 
     // A reset must act before the next clock edge
     if (rst_n_row == 0 && rst_n !== 1'b0) begin
@@ -84,6 +93,10 @@ module tomtick_ctrl_tb;
       compare_all("before");
     end
     rst_n = rst_n_row[0];
+
+    // az is clocked on the falling edge, so it is checked after it as well
+    #SETTLE;
+    compare("az", "falling", {7'd0, az}, az_row);
 
     @(posedge clk);
     #SETTLE;
@@ -110,10 +123,11 @@ module tomtick_ctrl_tb;
     length = $fgets(line, file);
     while (length != 0) begin
       if (length > 1 && line[8*length-1 -: 8] != "#") begin
-        fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d",
+        fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d",
                          edge_number, case_number, rst_n_row, start_row, crossing_row,
-                         reset_gate_row, reset_drain_row, pd_row, done_row, code_row);
-        if (fields != 10 || edge_number != vectors + 1) $fatal(1, "error: garbled vector: %0s", line);
+                         az_mode_row, reset_gate_row, reset_drain_row, pd_row, az_row,
+                         ref_row, done_row, code_row);
+        if (fields != 13 || edge_number != vectors + 1) $fatal(1, "error: garbled vector: %0s", line);
         apply_and_check();
       end
       length = $fgets(line, file);

@@ -14,13 +14,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-set control_inputs [get_ports {start rst_n}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start rst_n crossing}]
+set control_inputs [get_ports {start rst_n az_mode}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start rst_n az_mode crossing}]
 set_load 0.01 [all_outputs]
 
 # Port budgets
 # The bench drives start from done through one gate, and releases rst_n
-# between clock edges.
+# between clock edges. az_mode only changes between frames, but it is given
+# the budget of start rather than a false path.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 5.0 $control_inputs
 set_input_delay {*}$outside -min 0.1 $control_inputs

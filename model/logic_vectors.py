@@ -12,9 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from control import FLUSH_CYCLES, RESET_CYCLES, Control, counting_law  # noqa: E402
 
 COMMAND = "build/venv/bin/python model/logic_vectors.py tests/cases/logic_vectors.txt"
-COLUMNS = "edge case rst_n start crossing reset_gate reset_drain pd done code"
+COLUMNS = "edge case rst_n start crossing az_mode reset_gate reset_drain pd az ref done code"
 SEED = 1
 RANDOM_FRAMES = 6
+RANDOM_AZ_FRAMES = 3
 LONGEST_FRAME = 1 + FLUSH_CYCLES + RESET_CYCLES + 255
 
 
@@ -22,7 +23,8 @@ class Vectors:
     """Inputs edge by edge with the model's outputs after each edge.
 
     The bench applies each row's inputs at the falling edge before its rising
-    edge, so every crossing lands in the middle of a clock period.
+    edge, so every crossing lands in the middle of a clock period. az is
+    checked after that falling edge and again after the rising edge.
     """
 
     def __init__(self):
@@ -36,10 +38,19 @@ class Vectors:
         self.titles.append(title)
 
     def edge(self, start=0):
+        az_mode = int(self.control.az_mode)
         outputs = self.control.edge(self.rst_n, start, self.crossing)
         number = len(self.rows) + 1
-        self.rows.append((number, len(self.titles), self.rst_n, start, self.crossing, outputs))
+        self.rows.append((number, len(self.titles), self.rst_n, start, self.crossing, az_mode,
+                          outputs))
         return outputs
+
+    def mode(self, az_mode):
+        # The az register samples az_mode on the falling edge where the bench
+        # changes its inputs, so az_mode changes only while reset_gate is low.
+        if self.control.outputs.reset_gate:
+            raise RuntimeError(f"case {len(self.titles)}: az_mode changed in a reset")
+        self.control.az_mode = bool(az_mode)
 
     def wait(self, edges):
         for _ in range(edges):
@@ -68,9 +79,10 @@ class Vectors:
             self.crossing = int(high or number - e0 in glitch)
             outputs = self.edge(start=int(number - e0 == start_at))
 
-        if outputs.code != counting_law(crossing_at):
+        expected = counting_law(crossing_at, self.control.az_mode)
+        if outputs.code != expected:
             raise RuntimeError(f"case {len(self.titles)}: code {outputs.code} against "
-                               f"counting law {counting_law(crossing_at)}")
+                               f"counting law {expected}")
         return outputs
 
 
@@ -186,18 +198,98 @@ def build():
         vectors.wait(generator.choice((0, 1, 4)))
         vectors.frame(crossing_at)
 
+    # Auto-zero mode
+    vectors.case("az mode set in the hold, no crossing, code 255")
+    vectors.wait(1)
+    vectors.mode(1)
+    vectors.wait(2)
+    vectors.frame()
+
+    vectors.case("az mode, crossing in the first period, code 3")
+    vectors.frame(0.5)
+
+    vectors.case("az mode, crossing in the second period, code 3")
+    vectors.frame(1.5)
+
+    vectors.case("az mode, crossing in the third period, code 4")
+    vectors.frame(2.5)
+
+    vectors.case("az mode, crossing at 130.5, code 132")
+    vectors.frame(130.5)
+
+    vectors.case("az mode, crossing at 252.5, code 254")
+    vectors.frame(252.5)
+
+    vectors.case("az mode, crossing at 253.5, too late for the window, code 255")
+    vectors.frame(253.5)
+
+    vectors.case("az mode, crossing pulse from E0 + 0.5 to E0 + 1.5, then a crossing at 20.5")
+    vectors.frame(20.5, glitch=(1,))
+
+    vectors.case("az mode, crossing pulse from E0 - 0.5 to E0 + 1.5, then a crossing at 40.5")
+    vectors.frame(40.5, glitch=(0, 1))
+
+    vectors.case("az mode, crossing held from the reset, code 3")
+    vectors.frame(-3.5)
+
+    vectors.case("az mode, crossing in the last reset period, code 3")
+    vectors.frame(-0.5)
+
+    vectors.case("az mode, reset asserted in the soft reset, then released into idle")
+    vectors.wait(1)
+    vectors.edge(start=1)
+    vectors.crossing = 0
+    vectors.wait(FLUSH_CYCLES + 3)
+    vectors.rst_n = 0
+    vectors.wait(2)
+    vectors.rst_n = 1
+    vectors.wait(3)
+
+    vectors.case("az mode kept through the reset, crossing at 45.5")
+    vectors.frame(45.5)
+
+    vectors.case("az mode cleared in the hold, crossing at 0.5, code 2")
+    vectors.mode(0)
+    vectors.frame(0.5)
+
+    vectors.case("az mode set for a back-to-back start, crossing at 0.5, code 3")
+    vectors.mode(1)
+    vectors.frame(0.5)
+
+    vectors.case("az mode cleared for a back-to-back start, crossing held from the reset, code 0")
+    vectors.mode(0)
+    vectors.frame(-3.5)
+
+    vectors.case("az mode set again, back to back, crossing at 5.5")
+    vectors.mode(1)
+    vectors.frame(5.5)
+
+    for _ in range(RANDOM_AZ_FRAMES):
+        crossing_at = generator.randrange(255) + 0.5
+        vectors.case(f"az mode, random crossing at {crossing_at}")
+        vectors.wait(generator.choice((0, 1, 4)))
+        vectors.frame(crossing_at)
+
+    vectors.case("az mode cleared in the hold, crossing at 60.5")
+    vectors.wait(2)
+    vectors.mode(0)
+    vectors.wait(1)
+    vectors.frame(60.5)
+
     return vectors
 
 
 def render(vectors):
     lines = [f"# Generated by `{COMMAND}` from model/control.py. Do not edit.",
              "# Each row's inputs are applied at the falling clock edge before its edge,",
-             "# and its outputs are expected after that edge.",
+             "# and its outputs are expected after that edge. az is clocked on the falling",
+             "# edge, so it is expected from the falling edge on.",
              f"# Columns: {COLUMNS}"]
     lines += [f"# Case {number}: {title}" for number, title in enumerate(vectors.titles, start=1)]
-    for number, case, rst_n, start, crossing, outputs in vectors.rows:
-        lines.append(f"{number} {case} {rst_n} {start} {crossing} {outputs.reset_gate} "
-                     f"{outputs.reset_drain} {outputs.pd} {outputs.done} {outputs.code}")
+    for number, case, rst_n, start, crossing, az_mode, outputs in vectors.rows:
+        lines.append(f"{number} {case} {rst_n} {start} {crossing} {az_mode} "
+                     f"{outputs.reset_gate} {outputs.reset_drain} {outputs.pd} {outputs.az} "
+                     f"{outputs.ref} {outputs.done} {outputs.code}")
     return "\n".join(lines) + "\n"
 
 

@@ -13,22 +13,23 @@ from control import Control, counting_law  # noqa: E402
 from logic import LogicReportError  # noqa: E402
 
 CLEAN = """\
-vectors = 3109
-codes = 27
-reset_checks = 7
+vectors = 4575
+codes = 47
+reset_checks = 10
 failures = 0
 unknown_bits = 0
 """
 
 FAILING = """\
 mismatch edge=1159 case=12 when=after signal=pd expected=1 got=0
-unknown edge=1 case=1 when=before bits=8 outputs=0110xxxxxxxx
+unknown edge=1 case=1 when=before bits=10 outputs=011xxxxxxxxxx0
+mismatch edge=3386 case=31 when=falling signal=az expected=0 got=1
 mismatch edge=1160 case=13 when=after signal=code expected=255 got=0
-vectors = 3109
-codes = 27
-reset_checks = 7
-failures = 2
-unknown_bits = 8
+vectors = 4575
+codes = 47
+reset_checks = 10
+failures = 3
+unknown_bits = 10
 """
 
 
@@ -36,53 +37,81 @@ unknown_bits = 8
 
 def test_clean_run():
     figures = logic.read_report(CLEAN)
-    assert figures == {"vectors": 3109, "codes": 27, "reset_checks": 7,
+    assert figures == {"vectors": 4575, "codes": 47, "reset_checks": 10,
                        "failures": 0, "unknown_bits": 0}
 
 
 def test_failing_run():
     figures = logic.read_report(FAILING)
-    assert figures["failures"] == 2
-    assert figures["unknown_bits"] == 8
+    assert figures["failures"] == 3
+    assert figures["unknown_bits"] == 10
 
 
 @pytest.mark.parametrize("text", [
     "",
     CLEAN.replace("unknown_bits = 0\n", ""),
     CLEAN.replace("failures = 0", "failures = none"),
-    CLEAN.replace("codes = 27", "codes = 27\ncodes = 27"),
+    CLEAN.replace("codes = 47", "codes = 47\ncodes = 47"),
     CLEAN + "mismatch edge=12 signal=code\n",
+    CLEAN + "mismatch edge=12 case=1 when=rising signal=az expected=0 got=1\n",
+    CLEAN + "unknown edge=1 case=1 when=before bits=8 outputs=0110xxxxxxxx\n",
     CLEAN + "FATAL: benches/tomtick_ctrl_tb.sv:88: error: garbled vector\n",
-    FAILING.replace("failures = 2", "failures = 1"),
-    FAILING.replace("unknown_bits = 8", "unknown_bits = 0"),
+    FAILING.replace("failures = 3", "failures = 2"),
+    FAILING.replace("unknown_bits = 10", "unknown_bits = 0"),
 ], ids=["empty", "no summary line", "garbled figure", "figure twice", "garbled mismatch",
-        "simulator error", "failures disagree", "unknown bits disagree"])
+        "unknown edge name", "twelve output bits", "simulator error", "failures disagree",
+        "unknown bits disagree"])
 def test_bad_output_raises(text):
     with pytest.raises(LogicReportError):
         logic.read_report(text)
 
 
+# Columns: edge case rst_n start crossing az_mode reset_gate reset_drain pd az ref done code
+# The az, ref and code columns rise where done does not, so a done column
+# taken one place off counts one code instead of two.
+VECTORS = """\
+# header
+1 1 1 0 0 1 0 1 1 0 0 0 0
+2 1 1 1 0 1 1 0 0 0 1 0 0
+3 1 1 0 0 1 1 0 0 1 1 0 0
+4 1 1 0 1 1 0 1 0 0 0 0 1
+5 1 1 0 1 1 0 1 1 0 0 1 3
+6 1 1 0 1 1 0 1 1 0 0 1 3
+7 2 1 1 1 0 1 0 0 0 0 0 0
+8 2 1 0 1 0 0 1 1 0 0 1 0
+"""
+
+
 def test_vector_count():
-    text = ("# header\n"
-            "1 1 1 0 0 0 1 1 0 0\n"
-            "2 1 1 0 0 0 1 1 1 12\n"
-            "3 1 1 0 0 0 1 1 1 12\n"
-            "4 2 1 1 0 1 0 0 0 0\n"
-            "5 2 1 0 0 0 1 1 1 255\n")
-    assert logic.count_vectors(text) == (5, 2)
+    assert logic.count_vectors(VECTORS) == (8, 2)
 
 
-def test_garbled_vector_raises():
+@pytest.mark.parametrize("line", [
+    "1 1 1 0 0 0 1 1 0 0",
+    "1 1 1 0 0 0 0 1 1 0 0 0",
+    "1 1 1 0 0 0 0 1 1 0 0 0 0 0",
+    "1 1 1 0 0 0 0 1 1 x 0 0 0",
+], ids=["old width", "one column short", "one column over", "unknown bit"])
+def test_garbled_vector_raises(line):
     with pytest.raises(LogicReportError):
-        logic.count_vectors("1 1 1 0 0 0 1 1 0\n")
+        logic.count_vectors(VECTORS + line + "\n")
 
 
-@pytest.mark.parametrize("checked", [(0, 0), (3108, 27), (3109, 26)])
+def test_vector_columns_match_the_reader():
+    text = (ROOT / "tests" / "cases" / "logic_vectors.txt").read_text()
+    header = next(line for line in text.splitlines() if line.startswith("# Columns:"))
+    columns = header.removeprefix("# Columns:").split()
+    assert len(columns) == logic.VECTOR_FIELDS
+    assert columns[logic.DONE_FIELD] == "done"
+    assert columns == logic_vectors.COLUMNS.split()
+
+
+@pytest.mark.parametrize("checked", [(0, 0), (4574, 47), (4575, 46)])
 def test_short_run_fails(checked):
     vectors, codes = checked
-    figures = {"vectors": vectors, "codes": codes, "reset_checks": 7}
+    figures = {"vectors": vectors, "codes": codes, "reset_checks": 10}
     with pytest.raises(LogicReportError):
-        logic.check_coverage(figures, 3109, 27)
+        logic.check_coverage(figures, 4575, 47)
 
 
 # Model
