@@ -6,7 +6,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build layout pictures venv test channel budget clean vectors frames flow datasheet
+.PHONY: build layout pictures venv test channel channel-az budget clean vectors frames flow datasheet
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -67,8 +67,11 @@ test: build layout venv
 		signoff run $$config || status=1; done; \
 		echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
-channel: build
+channel: build layout
 	signoff sim signoff/tomtick.toml frames --corner tt --samples 0
+
+channel-az: build layout
+	signoff sim signoff/tomtick_az.toml frames_az --corner tt --samples 0
 
 # Logic bench vectors, from the control's cycle model
 vectors: venv

@@ -198,3 +198,62 @@ A longer soft reset raises VD0 by the same few tens of millivolts at every corne
 A smaller MIM share of CD would cut the capacitor's 10 % corner spread, but the photodiode junction then sets CD, with its own spread, and the swing term alone is 1.215.
 A hard reset to the drain line would bring the swing's ratio to about 1.12, but it needs a PMOS or a boosted gate, and the specification sets a low-threshold NMOS soft reset.
 A reset level taken from a reference is the remaining fix, and it changes the architecture, so it waits for the next revision and its review.
+
+## Auto-zero mode
+
+The auto-zero mode couples both pair gates through matched MIM capacitors (C1 from vd to g1, C2 from the reference plate p2 to g2) and holds them at a common level while az is high.
+The sizes below were reached in the order of these notes, each on `signoff sim signoff/tomtick_az.toml` on the schematic, and the figures are from the run named in each note.
+
+### Headroom and the auto-zero level
+
+Tying each gate to its own drain does not fit, as the plan shows, so the gates are auto-zeroed to a common level vaz.
+vaz is vdd less the drop of a 500 kOhm poly resistor at 0.5 uA less the VGS of a replica of one pair unit at the pair's own current density.
+The tail then sits 0.23 V below vdd while auto-zeroed at every corner, and the gates follow the supply and the process (0.33 V at ss_cold, 0.61 V at tt, 0.92 V at ff_hot).
+The replica and its bias run only while az is high.
+At the trip the gates have fallen by k VDR below vaz, and a grounded MIM on each gate sets k near 0.63, so that fall is about 0.38 V.
+The pair drains sit on low-VT diodes so that the pair keeps its VSD at the trip at ss_cold.
+In the settle_az and offset_az runs (nominal, schematic) this gives a tail margin over its saturation voltage of 0.117 V at ss_cold and 0.096 V at tt, 1.62 V, a pair current within 2 % of its integrating value while auto-zeroed, the lowest gate at the trip at 0.54 V at ff_hot and -0.06 V at ss_cold, and a pair VSD at the trip of at least 0.40 V.
+
+### Gate-drain overlap on a floating gate
+
+The first cut kept the specified preamp's mirror load, with the output on the inp side.
+On the 2 mV/us ramp at tt, with C1 and C2 at 60 fF, the output took 16 us to rise from 0.1 V to 0.57 V and had not reached the gain stage's threshold by the end of the run.
+The output's swing reaches g1 through the pair's gate-drain overlap (about 5 fF), and g1 is a capacitive node, so the gain from vd to the output cannot exceed C1 over that overlap, about 12 here.
+Both pair drains now sit on diodes, whose level moves little, and the gain is taken in a separate output branch that mirrors each side's current onto out.
+
+### Coupling of the gates through the tail
+
+With C1 and C2 at 8 by 8 um (about 0.13 pF) the step moved g2 by 0.93 of its own size at ss_cold, but near the trip vd moved g1 - g2 by only 0.61 of its own fall (9.8 mV for 16 mV).
+The tail follows the lower gate and pulls the other one through the pair's gate capacitance.
+C1 and C2 are now 16 by 16 um (about 0.5 pF), which leaves the pair's capacitance a small share of each gate.
+
+### Half the transconductance
+
+An output branch that set the inn side's mirrored current against half the tail, with no mirror of the inp side, was fast at the mirror nodes but used half the pair's gm.
+Its output took about 1 us to cross the gain stage's threshold and the response at ss_cold was 370 ns, nominal.
+A version with long PMOS sources (W 8 um, L 8 um) to raise the gain did not carry the current of the bias unit that it was meant to copy, and its output stayed low at the balance.
+Both sides are now mirrored onto out, as in a symmetric amplifier.
+
+### Offset of the mirrors
+
+With both sides mirrored the mirrors add their own offset.
+The offset sigma over 30 samples at ss_cold was 4.18 mV with mirror units of W 2 um, L 4 um, and 3.31 mV with W 4 um, L 8 um, where the response rose to 409 ns nominal, since the larger gates sit on the starved inp-side nodes.
+The output branch now stores its own current.
+While az is high the PMOS source on out is diode-connected, so its gate (held) stores the current that balances the inn side's mirror with every offset of the pair and both mirrors in it.
+Stored on held alone, the source lost the inp side's current and the response was 685 ns, so held is coupled to the PMOS diode's gate (turn) through a MIM, and follows the inp side's current once az falls.
+The store switch is a T whose middle node is pulled to vdd while open, so held, near 0.2 to 0.7 V, does not leak towards out, which sits near vss before the trip.
+
+### Gates below 0 V at ss, -20 C
+
+With C1 and C2 alone k was near 0.95 and the gates fell to -0.27 V at the trip at ss_cold.
+An auto-zero switch whose source is 0.27 V below its gate conducts, and both gates rose by about 7 mV over 200 us with vd held.
+The differential part, 0.65 mV, made a 0.02 mV/us ramp trip 1.7 mV early, and left a slow threshold that no ramp rate agreed on.
+The grounded MIM on each gate (12 by 12 um) lowers k to about 0.63, and the gates now stay at -0.06 V or above.
+Held at vd still for 200 us at ss_cold, g1 - g2 moves by 0.0004 mV.
+
+### Charge on the stored gate
+
+With a 7 by 7 um MIM between turn and held, the offset sigma was 0.89 mV at tt (16 samples), against 0.2 mV at the other corners.
+The store switch's charge on held is divided by that MIM, and its spread was the largest term left.
+At 10, 14 and 20 um a side the sigma at tt was 0.47, 0.28 and 0.23 mV, and the response at ss_cold also fell (230, 210 and 202 ns for the worst of 16 samples), because held follows turn more closely.
+The MIM is 16 by 16 um, the same unit as C1 and C2.
