@@ -1,6 +1,6 @@
 * Bench frame source: clock, reset, start and the light of each frame
 .subckt frame_source clk rst_n start done light vlogic vss
-+ params: light1=0 light2=0 light3=0 light4=0 light5=0
++ params: light1=0 light2=0 light3=0 light4=0 light5=0 light6=0 light7=0
 
 * 1 MHz clock, rising edges at 0.5 us + n us
 vclock clock_source vss pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -28,11 +28,18 @@ rframes frames vss 1T
 * Light
 * The level steps while done is high and the comparator sleeps. ngspice spells
 * out a braced difference in a B-source term by term, so the steps are params.
+* A sixth or seventh level left at 0 keeps the level before it, so a five-frame
+* bench sees its fifth light to the end.
 .param step2={light2 - light1} step3={light3 - light2}
 .param step4={light4 - light3} step5={light5 - light4}
+.param level6={light6 > 0 ? light6 : light5}
+.param level7={light7 > 0 ? light7 : level6}
+.param step6={level6 - light5} step7={level7 - level6}
 blight light vss v = {light1}
 + + {step2} * u2(2 * v(frames, vss) - 0.5)
 + + {step3} * u2(2 * v(frames, vss) - 2.5)
 + + {step4} * u2(2 * v(frames, vss) - 4.5)
 + + {step5} * u2(2 * v(frames, vss) - 6.5)
++ + {step6} * u2(2 * v(frames, vss) - 8.5)
++ + {step7} * u2(2 * v(frames, vss) - 10.5)
 .ends frame_source
