@@ -5,9 +5,9 @@
 xclamp vrst clamp_gate vd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp gate, two diodes above vss while ref is high
-* The clamp sits one VGS below the stack, near 0.5 V, which is below
-* every sampled level of a pixel in range and well above the trip of the
-* brightest one.
+* The clamp sits one VGS below the stack, 0.62 to 0.71 V over the corners at
+* 6 uA, which is below every sampled level of a pixel in range and leaves the
+* brightest pixel a trip level above the reset switch's own clamp below 0 V.
 xdiode_top clamp_gate clamp_gate stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdiode_bottom stack stack vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfeed feed ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

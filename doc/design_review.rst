@@ -57,3 +57,37 @@ Each finding below is a failing case that they could show, with the fix taken in
      - medium
      - The node is drawn short and narrow on the centre line, and each pair unit is two fingers around one drain, which halves its drain junction. The extracted wiring on the node is 6.3 fF.
      - response_time (ss_cold, 30 samples) on the extracted comparator, and the node's extracted capacitance in the design notes.
+
+Auto-zero mode
+--------------
+
+The auto-zero mode was reviewed before any design work in the same way, by a reviewer who had only the specification, the plan and the figures of the specified channel as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Between the sample and the step the pair is balanced, so a latch released with the reset gate fires on a falling vd or on the switches' charge, and nearly every channel reads code 2.
+     - high
+     - The latch is held clear while rst or ref is high, and its release is slowed to 80 to 180 ns after the step, because the output still sits at its auto-zeroed level while the step reaches it. The control ignores a synchronised crossing while its count is 2 or less in this mode, so the smallest code is 3.
+     - latch_held_before_step (offset_az, tt, 30 samples, with vd falling 20 mV/us through the sample and the step) and latch_quiet_after_step (three corners, 30 samples). The logic bench's auto-zero cases, including a crossing pulse from E0 + 0.5 to E0 + 1.5 that must not end the frame. code_dark at every corner of frames_az. The planted fault of a latch cleared by rst alone.
+   * - Gates tied to their own drains do not fit at ss, -20 C, 1.62 V (1.79 V of stack against 1.62 V), and the gates must stay above 0 V at the trip at ff, 85 C.
+     - medium
+     - A common gate level vaz from a replica of one pair unit under a poly resistor's drop, so the tail keeps 0.23 V while auto-zeroed at every corner. Low-VT diodes on the pair drains, and a grounded MIM on each gate for k near 0.63, so the gates fall about 0.38 V to the trip. The pair's and mirrors' offsets are stored as the output branch's current.
+     - tail_headroom and pair_current_autozero (ss_cold, tt at 1.62 V), gate_level_at_trip and pair_vsd_at_trip (ff_hot and ff_hot_rc_high).
+   * - A pixel above about 0.5 uA has fallen near 0 V before the sample, can never fall a further VDR, and reads 255 like dark.
+     - medium
+     - An anti-eclipse clamp (az_clamp) holds vd at no less than 0.62 to 0.71 V (at 6 uA, over the corners) from the reset gate's fall to the step, drawing from the reset drain line.
+     - code_bright (frames_az, 20 and 100 times the code-4 current, every corner, 4 or less).
+   * - The g1 switch holds g1 for up to 255 us, and an off switch leaks 2 to 5 pA at ff, 85 C, about 2 codes over a dark frame.
+     - medium
+     - Both gates are switched onto vaz by switches at L = 0.35 um whose gate sits below both sides once open, so their VGS is negative at ff_hot. The stored output gate has a T switch whose middle is pulled to vdd. The equivalent of the plan's T switch on g1 is therefore the switch's own bias, and the row shows it.
+     - gate_drift (settle_az, ff_hot, 255 us with the preamplifier output clipped, gmin at 1e-15 S).
+   * - A 16-channel array bench and a transient offset bench that ramps the whole swing at 2 mV/us do not fit in CI.
+     - medium
+     - CI holds a short array bench (three channels a mode at tt), with eight channels at every corner as the make target array8, recorded in the array record. The offset bench runs fast to 20 mV above the trip and then at 2 mV/us.
+     - The CI time in the README.

@@ -56,7 +56,9 @@ The control, `rtl/tomtick_ctrl.sv`, has these ports.
 | rst_n | input | asynchronous reset, active low |
 | start | input | one-cycle pulse that begins a frame |
 | crossing | input | the comparator's `cross`, asynchronous |
+| az_mode | input | static mode select, high for the auto-zero mode and changed only between frames |
 | reset_gate, reset_drain, pd | output | the channel's `rst`, `vrst` and `pd` |
+| az, ref_phase | output | the auto-zero channel's `az` and `ref`, low throughout with `az_mode` low |
 | code[7:0] | output | held code, valid while `done` is high |
 | done | output | high from the end of a conversion until the next start |
 

@@ -257,3 +257,17 @@ With a 7 by 7 um MIM between turn and held, the offset sigma was 0.89 mV at tt (
 The store switch's charge on held is divided by that MIM, and its spread was the largest term left.
 At 10, 14 and 20 um a side the sigma at tt was 0.47, 0.28 and 0.23 mV, and the response at ss_cold also fell (230, 210 and 202 ns for the worst of 16 samples), because held follows turn more closely.
 The MIM is 16 by 16 um, the same unit as C1 and C2.
+
+### Latch released into the auto-zeroed output
+
+While az is high the output sits at the diode level of the stored source, which is above the gain stage's threshold.
+The first comparator_az released its latch within about 1 ns of the fall of ref, while the step takes 11 to 17 ns to pull the output down, so cross pulsed to the full supply right after the step at every corner.
+The offset bench read 1.84 V on cross in the microsecond after the step at tt, and frames_az showed the pulse in every lit frame.
+The control ignores crossings that early, so no code moved.
+The latch clear's NOR now has long pull-ups (W 0.42 um, L 20 um) into a 4 um2 gate capacitor, which releases the latch 84 to 176 ns after the step over the corners.
+cross then stays below 11 uV in that microsecond (offset_az, nominal, four corners), and the latch_quiet_after_step row holds it on every sample.
+
+### Anti-eclipse clamp
+
+The clamp is a regular NMOS from the reset drain line onto vd, with its gate on two stacked diodes that a PMOS feeds while ref is high.
+With 6.25 uA on the node (100 times the code-4 current) it holds vd at 0.62 V at ss_cold, 0.67 V at tt and 0.71 V at ff_hot until the step, and the pixel then trips about 0.2 us after the step, at code 3.
