@@ -119,3 +119,14 @@ offset-long: layout venv
 	signoff sim $(CROSSINGS_CONFIG) offset --corner tt,ss_cold --samples $(OFFSET_SAMPLES) \
 		-j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/offset_long
 	$(PYTHON) model/offset_stats.py $(BUILD)/crossings/offset_long
+
+# Eight-channel column array of each mode at four corners, outside CI
+# doc/array.md keeps the figures of the last run.
+ARRAY8_CORNERS ?= tt,ss_cold,ff_hot,ff_hot_rc_high
+ARRAY8_JOBS    ?= 2
+
+.PHONY: array8
+
+array8: build layout
+	signoff sim benches/array8.toml array8 --corner $(ARRAY8_CORNERS) \
+		--samples 0 -j $(ARRAY8_JOBS) --out $(BUILD)/array8

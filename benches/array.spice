@@ -1,0 +1,324 @@
+Tomtick column array, droop of a shared ground return in both modes
+.include ../cells/channel.spice
+.include ../cells/channel_az.spice
+.include photodiode.spice
+.include bias_sink.spice
+.include frame_source.spice
+
+* Photocurrents
+* The mid-scale channel takes the current of code 128 in its own mode, and a
+* bright neighbour that of code 8. qfs_az is our estimate for this bench, CD
+* times the 0.6 V step less the column ground at the sample, which puts the
+* mid-scale decision about 127 cycles after the gate fall at tt.
+.param qfs_spec=280f qfs_az=190f
+.param fclk=1meg light_sensitivity=1p
+.param light_spec_mid={qfs_spec * fclk / 128 / light_sensitivity}
+.param light_spec_bright={qfs_spec * fclk / 8 / light_sensitivity}
+.param light_az_mid={qfs_az * fclk / 128 / light_sensitivity}
+.param light_az_bright={qfs_az * fclk / 8 / light_sensitivity}
+.csparam supply={vdd}
+.csparam clock_rate={fclk}
+
+* Shared ground return
+* One high-resistance poly resistor for each group of three channels, about
+* 8.9 kOhm at tt (1 kOhm for each um of length and 1 kOhm of heads). A channel
+* draws 2.4 uA awake (2.8 uA in auto-zero mode), so the column ground moves by
+* 65 mV between all awake and all asleep, and by more than 50 mV with the
+* resistor at its low corner.
+.param ground_length=8
+
+* XSPICE cuts trtol to 1 when A devices are present, which doubles the run
+* time here. We set it back to 7, because the droop is a difference within
+* one run, and it moved by 0.03 LSB between the two settings.
+.option xtrtol=7
+
+* Control with its own logic library
+* As control_az in control.spice, with two changes for an array. ngspice
+* crashes when two d_cosim instances share an irreversible place, and the
+* Verilator shim keeps one output history for all the instances that load the
+* same library, so each instance gets its own place and its own copy of the
+* library. The clock, start and reset lines are buffered once for the whole
+* array, which takes a third off the run time.
+.subckt array_control clk start rst_n cross az_mode vlogic vss reset_gate reset_drain pd done
++ az ref params: place=1 library="tomtick_cosim.so"
+xcross_buffer cross vss vss vlogic vlogic cross_buffered sky130_fd_sc_hd__buf_2
+
+ainputs [az_mode rst_n start cross_buffered clk]
++ [az_mode_logic rst_n_logic start_logic cross_logic clk_logic] analog_to_logic
+alogic [az_mode_logic rst_n_logic start_logic cross_logic clk_logic]
++ [ref_logic az_logic done_logic pd_logic reset_drain_logic reset_gate_logic
++ code7_logic code6_logic code5_logic code4_logic
++ code3_logic code2_logic code1_logic code0_logic] tomtick_logic
+aoutputs [reset_gate_logic reset_drain_logic pd_logic az_logic ref_logic done_logic]
++ [reset_gate_bridged reset_drain_bridged pd_bridged az_bridged ref_bridged done]
++ logic_to_analog
+
+xreset_gate_buffer reset_gate_bridged vss vss vlogic vlogic reset_gate sky130_fd_sc_hd__buf_2
+xreset_drain_buffer reset_drain_bridged vss vss vlogic vlogic reset_drain sky130_fd_sc_hd__buf_2
+xpd_buffer pd_bridged vss vss vlogic vlogic pd sky130_fd_sc_hd__buf_2
+xaz_buffer az_bridged vss vss vlogic vlogic az sky130_fd_sc_hd__buf_2
+xref_buffer ref_bridged vss vss vlogic vlogic ref sky130_fd_sc_hd__buf_2
+
+.model analog_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
++ rise_delay=100p fall_delay=100p
+.model logic_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=100p t_fall=100p
+.model tomtick_logic d_cosim simulation={library} delay=300p irreversible={place}
+.ends array_control
+
+* Columns
+* The channel, its photodiode and its bias sink return to the column ground,
+* while the reference, the supplies and the control stay on the bench ground.
+.subckt spec_column vdd vlogic column_ground vref_source light clk start rst_n
++ params: place=1 library="tomtick_cosim.so"
+rref vref_source vref 10k
+xchannel vdd column_ground reset_drain reset_gate pd vref ibias vd cross channel
+xsink ibias column_ground bias_sink
+xphotodiode vd column_ground light photodiode
+xcontrol clk start rst_n cross 0 vlogic 0 reset_gate reset_drain pd done az ref
++ array_control place={place} library={library}
+.ends spec_column
+
+.subckt az_column vdd vlogic column_ground vref_source light clk start rst_n
++ params: place=1 library="tomtick_cosim.so"
+rref vref_source vref 10k
+xchannel vdd column_ground reset_drain reset_gate pd vref ibias az ref vd cross channel_az
+xsink ibias column_ground bias_sink
+xphotodiode vd column_ground light photodiode
+xcontrol clk start rst_n cross vlogic vlogic 0 reset_gate reset_drain pd done az ref
++ array_control place={place} library={library}
+.ends az_column
+
+* Supplies, references and light
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+vref_spec vref_spec 0 0.3
+vref_az vref_az 0 0.6
+vdark dark 0 0
+vspec_mid spec_mid 0 {light_spec_mid}
+vspec_bright spec_bright 0 {light_spec_bright}
+vaz_mid az_mid 0 {light_az_mid}
+vaz_bright az_bright 0 {light_az_bright}
+
+* Frame timing, one frame, and the array's control lines
+xsource clk_source rst_n_source start_source 0 unused_light vlogic 0 frame_source
+xclk_buffer clk_source 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
+xstart_buffer start_source 0 0 vlogic vlogic start sky130_fd_sc_hd__buf_2
+xrst_buffer rst_n_source 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_2
+
+* Specified mode, neighbours dark
+xground_spec_dark ground_spec_dark 0 0 sky130_fd_pr__res_high_po_0p35 l={ground_length}
+xspec_dark_left vdd vlogic ground_spec_dark vref_spec dark clk start rst_n spec_column
++ place=1 library="./array_control_1.so"
+xspec_dark_mid vdd vlogic ground_spec_dark vref_spec spec_mid clk start rst_n spec_column
++ place=2 library="./array_control_2.so"
+xspec_dark_right vdd vlogic ground_spec_dark vref_spec dark clk start rst_n spec_column
++ place=3 library="./array_control_3.so"
+
+* Specified mode, neighbours bright
+xground_spec_bright ground_spec_bright 0 0 sky130_fd_pr__res_high_po_0p35 l={ground_length}
+xspec_bright_left vdd vlogic ground_spec_bright vref_spec spec_bright clk start rst_n spec_column
++ place=4 library="./array_control_4.so"
+xspec_bright_mid vdd vlogic ground_spec_bright vref_spec spec_mid clk start rst_n spec_column
++ place=5 library="./array_control_5.so"
+xspec_bright_right vdd vlogic ground_spec_bright vref_spec spec_bright clk start rst_n spec_column
++ place=6 library="./array_control_6.so"
+
+* Auto-zero mode, neighbours dark
+xground_az_dark ground_az_dark 0 0 sky130_fd_pr__res_high_po_0p35 l={ground_length}
+xaz_dark_left vdd vlogic ground_az_dark vref_az dark clk start rst_n az_column
++ place=7 library="./array_control_7.so"
+xaz_dark_mid vdd vlogic ground_az_dark vref_az az_mid clk start rst_n az_column
++ place=8 library="./array_control_8.so"
+xaz_dark_right vdd vlogic ground_az_dark vref_az dark clk start rst_n az_column
++ place=9 library="./array_control_9.so"
+
+* Auto-zero mode, neighbours bright
+xground_az_bright ground_az_bright 0 0 sky130_fd_pr__res_high_po_0p35 l={ground_length}
+xaz_bright_left vdd vlogic ground_az_bright vref_az az_bright clk start rst_n az_column
++ place=10 library="./array_control_10.so"
+xaz_bright_mid vdd vlogic ground_az_bright vref_az az_mid clk start rst_n az_column
++ place=11 library="./array_control_11.so"
+xaz_bright_right vdd vlogic ground_az_bright vref_az az_bright clk start rst_n az_column
++ place=12 library="./array_control_12.so"
+
+* Starting state of the auto-zero gates
+* The control holds az low at time zero, so the two gates of every auto-zero
+* pair float at the same level and leave the latch near metastable. The
+* operating point then fails into a transient fallback that costs a minute.
+* Setting the gates apart avoids that, and the flush overwrites both.
+.ic v(xaz_dark_left.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_left.xchannel.xcomp.xpre.g2)=0.6
+.ic v(xaz_dark_mid.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_mid.xchannel.xcomp.xpre.g2)=0.6
+.ic v(xaz_dark_right.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_right.xchannel.xcomp.xpre.g2)=0.6
+.ic v(xaz_bright_left.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_left.xchannel.xcomp.xpre.g2)=0.6
+.ic v(xaz_bright_mid.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_mid.xchannel.xcomp.xpre.g2)=0.6
+.ic v(xaz_bright_right.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_right.xchannel.xcomp.xpre.g2)=0.6
+
+* Run monitor, high once every mid-scale channel holds its code
+bfinished finished 0 v = {vdd}
++ * u(v(xspec_dark_mid.done) - {vdd / 2}) * u(v(xspec_bright_mid.done) - {vdd / 2})
++ * u(v(xaz_dark_mid.done) - {vdd / 2}) * u(v(xaz_bright_mid.done) - {vdd / 2})
+
+.control
+* Logic libraries
+* d_cosim loads its library when the transient starts, so copies made here
+* are in time.
+foreach place 1 2 3 4 5 6 7 8 9 10 11 12
+  shell cp $ROOT/build/cosim/tomtick_cosim.so array_control_{$place}.so
+end
+
+save finished ground_spec_dark ground_spec_bright ground_az_dark ground_az_bright
+foreach group spec_dark spec_bright az_dark az_bright
+  foreach side left mid right
+    save x{$group}_{$side}.reset_gate x{$group}_{$side}.cross x{$group}_{$side}.pd
+  end
+end
+foreach group az_dark az_bright
+  foreach side left mid right
+    save x{$group}_{$side}.az x{$group}_{$side}.ref
+  end
+end
+
+let half = supply / 2
+let period = 1 / clock_rate
+
+* Run to two cycles after the last mid-scale code is held
+* The stop time only bounds a channel that never decides.
+stop when v(finished) gt $&half
+tran 20n 200u 0 200n
+let t_end = time[length(time) - 1] + 2 * period
+delete all
+stop when time gt $&t_end
+resume
+let t_stop = time[length(time) - 1]
+
+* Control sequence of every channel
+* Every meas starts from -1, so a failed one shows. reset_gate falls once in
+* the frame, at E0, and it must fall on the same edge in every channel. In
+* auto-zero mode az falls half a cycle later and ref one cycle later.
+let faults = 0
+let e0 = -1
+meas tran e0 when v(xspec_dark_mid.reset_gate)=$&half fall=last
+foreach group spec_dark spec_bright az_dark az_bright
+  foreach side left mid right
+    let t_gate_low = -1
+    meas tran t_gate_low when v(x{$group}_{$side}.reset_gate)=$&half fall=last
+    if abs(t_gate_low - e0) gt period / 20 or e0 lt 0
+      let faults = faults + 1
+    end
+  end
+end
+foreach group az_dark az_bright
+  foreach side left mid right
+    let t_az_low = -1
+    let t_ref_low = -1
+    meas tran t_az_low when v(x{$group}_{$side}.az)=$&half fall=last
+    meas tran t_ref_low when v(x{$group}_{$side}.ref)=$&half fall=last
+    if abs(t_az_low - e0 - period / 2) gt period / 20 or abs(t_ref_low - e0 - period) gt period / 20
+      let faults = faults + 1
+    end
+  end
+end
+
+* Decisions
+* cross is held clear up to E0 (up to the step in auto-zero mode), so its
+* first rise after E0 is the decision. On the shared ground a comparator can
+* chatter for a while after that, because its own current steps when it
+* trips, and the control decides on the last rise. pd must follow that rise
+* on the second clock edge after the next one, two to three cycles later.
+* Only lit channels are measured here, since signoff voids a run on a meas
+* that finds nothing.
+foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid
++ spec_bright_left spec_bright_right az_bright_left az_bright_right
+  let t_first = -1
+  let t_last = -1
+  let t_sleep = -1
+  meas tran t_first when v(x{$channel}.cross)=$&half rise=1 from=$&e0
+  meas tran t_sleep when v(x{$channel}.pd)=$&half rise=1 from=$&e0
+  if t_first gt e0 and t_sleep gt t_first
+    meas tran t_last when v(x{$channel}.cross)=$&half rise=last to=$&t_sleep
+  end
+  if t_last ge t_first and t_first gt e0
+    let lag = (t_sleep - t_last) / period
+    if lag lt 1.9 or lag gt 3.2
+      let faults = faults + 1
+    end
+  else
+    let faults = faults + 1
+  end
+  let first_{$channel} = t_first
+  let settle_{$channel} = t_last - t_first
+  let sleep_{$channel} = t_sleep
+end
+
+* Dark neighbours stay awake and undecided to the end of the run
+foreach channel spec_dark_left spec_dark_right az_dark_left az_dark_right
+  let cross_max = supply
+  let pd_max = supply
+  let t_from = e0 + period
+  meas tran cross_max max v(x{$channel}.cross) from=$&t_from to=$&t_stop
+  meas tran pd_max max v(x{$channel}.pd) from=$&t_from to=$&t_stop
+  if cross_max gt half or pd_max gt half
+    let faults = faults + 1
+  end
+end
+echo "sequence_faults = $&faults"
+
+* Ground levels
+* All awake over the ten cycles before the mid-scale decision with the
+* neighbours dark, all asleep after every channel has decided with the
+* neighbours bright.
+foreach mode spec az
+  let ground_awake = -1
+  let ground_asleep = -1
+  let t_from = first_{$mode}_dark_mid - 10 * period
+  let t_to = first_{$mode}_dark_mid - period
+  if t_from gt e0
+    meas tran ground_awake avg v(ground_{$mode}_dark) from=$&t_from to=$&t_to
+  end
+  let t_from = sleep_{$mode}_bright_mid + period / 2
+  if t_from gt e0 and t_from lt t_stop
+    meas tran ground_asleep avg v(ground_{$mode}_bright) from=$&t_from to=$&t_stop
+  end
+  let ground_awake_{$mode} = ground_awake
+  let ground_asleep_{$mode} = ground_asleep
+end
+
+* Figures
+* Crossing times are from the fall of reset_gate, in us, so in LSB as well.
+if faults eq 0 and ground_awake_spec gt 0 and ground_awake_az gt 0
++ and ground_asleep_spec gt -1 and ground_asleep_az gt -1
+  let cross_spec_dark_us = (first_spec_dark_mid - e0) * 1e6
+  let cross_spec_bright_us = (first_spec_bright_mid - e0) * 1e6
+  let cross_az_dark_us = (first_az_dark_mid - e0) * 1e6
+  let cross_az_bright_us = (first_az_bright_mid - e0) * 1e6
+  let droop_spec_lsb = abs(cross_spec_bright_us - cross_spec_dark_us) * 1e-6 / period
+  let droop_az_lsb = abs(cross_az_bright_us - cross_az_dark_us) * 1e-6 / period
+  let swing_spec_mv = (ground_awake_spec - ground_asleep_spec) * 1e3
+  let swing_az_mv = (ground_awake_az - ground_asleep_az) * 1e3
+  compose swings values $&swing_spec_mv $&swing_az_mv
+  let ground_swing_mv = vecmin(swings)
+  compose neighbours values $&first_spec_bright_left $&first_spec_bright_right
+  let neighbour_spec_us = (vecmax(neighbours) - e0) * 1e6
+  compose neighbours values $&first_az_bright_left $&first_az_bright_right
+  let neighbour_az_us = (vecmax(neighbours) - e0) * 1e6
+  compose settles values $&settle_spec_dark_mid $&settle_spec_bright_mid
+  let chatter_spec_us = vecmax(settles) * 1e6
+  compose settles values $&settle_az_dark_mid $&settle_az_bright_mid
+  let chatter_az_us = vecmax(settles) * 1e6
+  echo "cross_spec_dark_us = $&cross_spec_dark_us"
+  echo "cross_spec_bright_us = $&cross_spec_bright_us"
+  echo "cross_az_dark_us = $&cross_az_dark_us"
+  echo "cross_az_bright_us = $&cross_az_bright_us"
+  echo "neighbour_spec_us = $&neighbour_spec_us"
+  echo "neighbour_az_us = $&neighbour_az_us"
+  echo "chatter_spec_us = $&chatter_spec_us"
+  echo "chatter_az_us = $&chatter_az_us"
+  echo "swing_spec_mv = $&swing_spec_mv"
+  echo "swing_az_mv = $&swing_az_mv"
+  echo "ground_swing_mv = $&ground_swing_mv"
+  echo "droop_spec_lsb = $&droop_spec_lsb"
+  echo "droop_az_lsb = $&droop_az_lsb"
+end
+.endc
+.end
