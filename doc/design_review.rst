@@ -90,4 +90,4 @@ The auto-zero mode was reviewed before any design work in the same way, by a rev
    * - A 16-channel array bench and a transient offset bench that ramps the whole swing at 2 mV/us do not fit in CI.
      - medium
      - CI holds a short array bench (three channels a mode at tt), with eight channels at every corner as the make target array8, recorded in the array record. The offset bench runs fast to 20 mV above the trip and then at 2 mV/us.
-     - The CI time in the README.
+     - droop and array_ground_swing (array, tt, three channels a mode), the eight-channel runs in the column array record, and the CI time in the README.

@@ -56,6 +56,25 @@ class Vectors:
         for _ in range(edges):
             self.edge()
 
+    def random_frames(self, generator, count, title):
+        """count frames with crossings drawn from generator, a few idle edges apart."""
+        for _ in range(count):
+            crossing_at = generator.randrange(255) + 0.5
+            self.case(f"{title} at {crossing_at}")
+            self.wait(generator.choice((0, 1, 4)))
+            self.frame(crossing_at)
+
+    def reset_in_frame(self, cycles_after_start):
+        """A start, then rst_n low for two edges that many cycles later."""
+        self.wait(1)
+        self.edge(start=1)
+        self.crossing = 0
+        self.wait(cycles_after_start)
+        self.rst_n = 0
+        self.wait(2)
+        self.rst_n = 1
+        self.wait(3)
+
     def frame(self, crossing_at=None, glitch=(), start_at=None):
         """One frame from its start pulse until done rises.
 
@@ -178,25 +197,14 @@ def build():
 
     # Asynchronous reset in a frame
     vectors.case("reset asserted while integrating, then released into idle")
-    vectors.wait(1)
-    vectors.edge(start=1)
-    vectors.crossing = 0
-    vectors.wait(FLUSH_CYCLES + RESET_CYCLES - 1 + 30)
-    vectors.rst_n = 0
-    vectors.wait(2)
-    vectors.rst_n = 1
-    vectors.wait(3)
+    vectors.reset_in_frame(FLUSH_CYCLES + RESET_CYCLES - 1 + 30)
 
     vectors.case("crossing at 45.5 after the reset")
     vectors.frame(45.5)
 
     # Random crossings
     generator = random.Random(SEED)
-    for _ in range(RANDOM_FRAMES):
-        crossing_at = generator.randrange(255) + 0.5
-        vectors.case(f"random crossing at {crossing_at}")
-        vectors.wait(generator.choice((0, 1, 4)))
-        vectors.frame(crossing_at)
+    vectors.random_frames(generator, RANDOM_FRAMES, "random crossing")
 
     # Auto-zero mode
     vectors.case("az mode set in the hold, no crossing, code 255")
@@ -236,14 +244,7 @@ def build():
     vectors.frame(-0.5)
 
     vectors.case("az mode, reset asserted in the soft reset, then released into idle")
-    vectors.wait(1)
-    vectors.edge(start=1)
-    vectors.crossing = 0
-    vectors.wait(FLUSH_CYCLES + 3)
-    vectors.rst_n = 0
-    vectors.wait(2)
-    vectors.rst_n = 1
-    vectors.wait(3)
+    vectors.reset_in_frame(FLUSH_CYCLES + 3)
 
     vectors.case("az mode kept through the reset, crossing at 45.5")
     vectors.frame(45.5)
@@ -264,11 +265,7 @@ def build():
     vectors.mode(1)
     vectors.frame(5.5)
 
-    for _ in range(RANDOM_AZ_FRAMES):
-        crossing_at = generator.randrange(255) + 0.5
-        vectors.case(f"az mode, random crossing at {crossing_at}")
-        vectors.wait(generator.choice((0, 1, 4)))
-        vectors.frame(crossing_at)
+    vectors.random_frames(generator, RANDOM_AZ_FRAMES, "az mode, random crossing")
 
     vectors.case("az mode cleared in the hold, crossing at 60.5")
     vectors.wait(2)

@@ -19,6 +19,35 @@ Each channel decides and then sleeps: the latch holds the decision, and the cont
                    reset_gate  reset_drain  pd  code[7:0]  done
 ```
 
+## Auto-zero mode
+
+The same channel has a second mode for column arrays, with its own cells and configuration beside the specified one, which stays as it is.
+Both gates of the comparator's PMOS pair are AC-coupled: C1 couples `vd` to g1 and C2 couples a plate p2 to g2.
+While the node is reset, the auto-zero switches hold both gates at a common level, so the reset level of `vd`, the reset switch's feedthrough and the pair's offset are stored; the offset is stored after the pair, as the output current of the preamp.
+Half a cycle after the reset gate falls the switches open, and one cycle after it `ref` falls and p2 steps from `vref` (0.6 V) to the channel's own ground, so the comparator trips when `vd` has fallen by the step.
+The full scale is thus set by the step and not by the supply, and a move of the shared ground reaches both gates alike.
+An anti-eclipse clamp holds `vd` up until the step, so a very bright pixel still reads a small code, and the latch is held clear until after the step.
+The control selects the mode with its static input `az_mode`; with it low, `az` and `ref` stay low and every output is as in the specified mode.
+
+```
+ reset_drain ── vrst ─┬───────────────┐
+ reset_gate ─── rst ─[reset_switch]  [az_clamp] ◄── ref
+                      │               │
+ vd ──────────────────┴─────┬─────────┴──┬──────────── C1 ─┤├─ g1 ─┐
+                            │            │                         ├─ preamp_az ─ gain_stage ─ latch ── cross ────┐
+                  [integration_cap] [photodiode]  p2 ─ C2 ─┤├─ g2 ─┘  (az switches,         (clear while          │
+                            │            │        │                    stored output current) rst or ref)         │
+ vss ───────────────────────┴────────────┘  vref ─[reference_step] ◄── ref                                        │
+                                                                                                                  │
+ clk, start, az_mode ── [tomtick_ctrl, SystemVerilog] ◄── crossing (ignored before the step in this mode) ────────┘
+                          reset_gate  reset_drain  pd  az  ref  code[7:0]  done
+```
+
+`comparator_az` holds C1, C2, `reference_step`, `preamp_az`, `bias_mirror` (with ibias and pd), `gain_stage` and `latch`.
+
+The mode's cells are `preamp_az`, `reference_step`, `comparator_az`, `az_clamp` and `channel_az` in `cells/`; it reuses `reset_switch`, `integration_cap`, `bias_mirror`, `gain_stage` and `latch` unchanged.
+They are schematics with estimated wire loads and are not drawn yet; the reset switch is simulated from its layout, as in the specified mode.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 5d22506, which ran the three configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
@@ -69,6 +98,32 @@ The shortest bench of each block was run at the crossings of the supply and temp
 A 300-sample offset run on the extracted comparator (`make offset-long`) gave 2.05 mV at tt and 1.99 mV at ss_cold.
 Open items are listed in `signoff/pending`, which CI prints.
 
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`; the control runs in the decks through d_cosim.
+CPU a run is the user time of one ngspice run of the deck at tt without mismatch, rerun by itself from the folder that `signoff sim CONFIG BENCH --corner tt --samples 0` wrote, with four array8 runs on other cores; the array bench's figure is the whole `signoff sim` at tt.
+Runs in CI count each corner and mismatch sample that the configuration's rows ask for.
+
+| Bench | Configuration | Rows | Runs in CI | CPU a run |
+|---|---|---|---|---|
+| offset | tomtick | offset_sigma | 90 (30 samples at 3 corners) | 0.7 s |
+| response | tomtick | response_time | 30 (ss_cold) | 2.6 s |
+| swing | tomtick | integration_swing | 1 (ss_cold) | 1.1 s |
+| frames | tomtick | codes_monotonic, conversion_cycles, code_mid, code_mid_typical | 3 | 71 s |
+| power | tomtick | analog_power | 1 (tt) | 29 s |
+| powerdown | tomtick | powerdown_current | 1 (ff_hot) | 4.7 s |
+| offset_az | tomtick_az | offset_sigma, latch_held_before_step, latch_quiet_after_step, gate_level_at_trip, pair_vsd_at_trip | 90 (30 samples at 3 corners) and ff_hot_rc_high | 3.1 s |
+| response_az | tomtick_az | response_time | 30 (ss_cold) | 9.1 s |
+| settle_az | tomtick_az | autozero_settling, autozero_ringing, tail_headroom, pair_current_autozero, gate_drift | 3 (ss_cold, tt_1v62, ff_hot) | 7.6 s |
+| frames_az | tomtick_az | integration_swing, codes_monotonic, conversion_cycles, code_mid, code_dark, code_bright | 5 (every corner of the mode) | 91 s |
+| supply_az | tomtick_az | full_scale_supply | 1 (tt, two supplies in one deck) | 83 s |
+| power_az | tomtick_az | analog_power | 1 (tt) | 28 s |
+| powerdown_az | tomtick_az | powerdown_current | 1 (ff_hot) | 7.5 s |
+| array | tomtick_az | droop, array_ground_swing | 1 (tt) | 250 s |
+| array8 | benches/array8.toml, outside CI | none; its figures are in the column array record | 4 with `make array8` | see the record |
+
+The model, agreement, logic and flow benches of the tomtick configuration are commands, not decks, and were not timed by themselves.
+
 ## Configurations
 
 | Configuration | Kind | Blocks | Rows |
@@ -76,8 +131,10 @@ Open items are listed in `signoff/pending`, which CI prints.
 | signoff/tomtick.toml | models | reset_switch and comparator from their layouts, integration_cap from its schematic | every row of the specification, with the model, logic and flow as command benches |
 | signoff/comparator.toml | analog | comparator | offset_sigma, with DRC, LVS and extraction |
 | signoff/reset_switch.toml | analog | reset_switch | integration_swing, with DRC, LVS and extraction |
+| signoff/tomtick_az.toml | models | reset_switch and the specified comparator from their layouts, comparator_az, az_clamp and integration_cap from their schematics | the auto-zero mode's own rows, at tt, ss_cold, ff_hot, ff_hot_rc_high (ff, 1.98 V, 85 C, passives high) and tt_1v62 |
 
-Each includes its locked limits file, copied from the shared lock.
+The first three include their locked limits files, copied from the shared lock.
+The auto-zero mode's limits file, `signoff/tomtick_az.limits.toml`, is the project's own: its rows take the specification's limit wherever the quantity is the same.
 
 ## Running it
 
@@ -85,11 +142,13 @@ The project needs the tools of the SKY130 chip machine on `PATH` (ngspice 45 wit
 
 ```
 make layout        # builds build/gds/comparator.gds and build/gds/reset_switch.gds with Magic
-make channel       # builds the logic and prints the five codes of the frames bench at tt
+make channel       # builds the logic and the layouts and prints the five codes of the frames bench at tt
+make channel-az    # the same for the auto-zero mode: the seven codes of its frames bench at tt
 make test          # pytest, then signoff run on every configuration in signoff/, then the pending list
 make pictures      # the layout pictures in doc/, with KLayout's Python module ($PYTHON_EXE)
 make crossings     # the crossings of the supply and temperature ranges, outside CI
 make offset-long   # 300 samples of the offset bench at tt and ss_cold, outside CI
+make array8        # the eight-channel column array of both modes at four corners, outside CI
 make vectors       # the logic bench's vectors in tests/cases/, from the control's cycle model
 make flow          # the stock OpenROAD flow on the control, into build/flow
 make frames        # the model's 22 x 22 frames at ss_cold, from the last signoff run
@@ -109,9 +168,9 @@ The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is s
 | cells | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout | the Magic scripts that draw the comparator, its latch and the reset switch |
 | rtl | the conversion control and its d_cosim wrapper |
-| benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, and the configuration of the crossings |
+| benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, the configuration of the crossings, and the eight-channel array bench with its configuration |
 | flow | the OpenROAD flow's configuration, constraints and script, and its report reader |
 | model | the pixel equation and its block runs, the FPN and agreement commands, the 22 x 22 frames, the control's cycle model and vector generator, the error budget, and the statistics of the long offset run |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest cases and the planted faults |
-| doc | the datasheet with its curves and their script, the design review table, the design notes, the crossings record, and the layout pictures with their script |
+| doc | the datasheet with its curves and their script, the design review table, the design notes, the crossings record, the column array record, and the layout pictures with their script |
