@@ -271,3 +271,18 @@ cross then stays below 11 uV in that microsecond (offset_az, nominal, four corne
 
 The clamp is a regular NMOS from the reset drain line onto vd, with its gate on two stacked diodes that a PMOS feeds while ref is high.
 With 6.25 uA on the node (100 times the code-4 current) it holds vd at 0.62 V at ss_cold, 0.67 V at tt and 0.71 V at ff_hot until the step, and the pixel then trips about 0.2 us after the step, at code 3.
+
+### Column array bench
+
+The short array bench puts three channels of each mode on one ground return, with every channel's own control in d_cosim.
+The first version, with every control loading the same library, crashed ngspice when two d_cosim instances shared an irreversible place, and after that fix all the controls of one run followed the first, because the Verilator shim keeps one output history for every instance that loads the same library.
+Each control now has its own place and its own copy of the library, made by the deck before the transient.
+XSPICE cuts trtol to 1 when A devices are present, which doubled the run; the deck sets xtrtol back to 7, and the droop moved by 0.03 LSB between the two settings.
+At time zero az is low, so the two gates of each auto-zero pair start at one level and the operating point fell into a transient fallback that cost a minute; the deck sets the gates apart with .ic, and the flush overwrites both.
+In the bench at tt (`signoff sim signoff/tomtick_az.toml array --corner tt --samples 0`, schematic) the shared ground moves by 64.7 mV in the specified mode and 82.0 mV in the auto-zero mode between all awake and all asleep, and the mid-scale crossing moves by 4.32 LSB in the specified mode and 0.14 LSB in the auto-zero mode between neighbours dark and bright.
+
+### Settling figures read without their unit
+
+The first CI run of the mode failed autozero_settling with a settle_mv of 0.002 against at most 0.1 mV, because signoff takes a figure that far below its limit to lack its unit's prefix.
+The figure is in mV, so settle_az lists settle_mv and drift_mv as printed; the limits are unchanged.
+The same run also failed droop, because the array bench's deck had been left out of the commit.
