@@ -184,8 +184,10 @@ xaz_bright_n7 vdd vlogic ground_az_bright vref_az az_bright clk start rst_n az_c
 * Starting state of the auto-zero gates
 * The control holds az low at time zero, so the two gates of every auto-zero
 * pair float at the same level and leave the latch near metastable. The
-* operating point then fails into a transient fallback that costs a minute.
-* Setting the gates apart avoids that, and the flush overwrites both.
+* gates are set apart here so that each latch starts on a side; the operating
+* point still fails gmin and source stepping and is found by ngspice's
+* transient fallback, which the run log shows. The flush overwrites both
+* gates, and the sequence checks below show every channel in step.
 .ic v(xaz_dark_n1.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_n1.xchannel.xcomp.xpre.g2)=0.6
 .ic v(xaz_dark_n2.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_n2.xchannel.xcomp.xpre.g2)=0.6
 .ic v(xaz_dark_n3.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_n3.xchannel.xcomp.xpre.g2)=0.6

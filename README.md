@@ -50,7 +50,7 @@ They are schematics with estimated wire loads and are not drawn yet; the reset s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 5d22506, which ran the three configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
+Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 63bd252, which ran the four configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
 The comparator and the reset switch are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The integration capacitor, the kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -68,22 +68,71 @@ The model rows take their parameters from block runs on the same extracted netli
 | powerdown_current | at most 100 nA | 0.117 nA | ff_hot | extracted | powerdown |
 | fpn_comparator | at most 0.5 % | 0.130 %, sigma of 60 samples | ss_cold | model on extracted block runs | model |
 | model_agreement | at most 2 codes | 1 code (model 128, transistors 129) | tt | model and extracted | agreement |
-| logic_bench | 0 failures | 0 of 27 held codes and 3109 edges | Icarus | logic | logic |
+| logic_bench | 0 failures | 0 of 47 held codes and 4575 vectors, both modes | Icarus | logic | logic |
 | logic_reset | 0 unknown bits | 0 | Icarus | logic | logic |
 | flow_violations | 0 | 0 | sky130hd | OpenROAD flow | flow |
 | flow_setup_slack | at least 0 ns | 4.39 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
-| flow_hold_slack | at least 0 ns | 0.12 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
+| flow_hold_slack | at least 0 ns | 0.20 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
 | offset_sigma_stretch | at most 2.5 mV (stretch) | 2.32 mV | worst at ff_hot | extracted | offset |
 | fpn_comparator_stretch | at most 0.3 % (stretch) | 0.130 % | ss_cold | model | model |
 
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
 The comparator takes 992.7 um2 and the reset switch 15.4 um2.
 The five codes of the frames bench are 255, 199, 132, 33 and 5 at tt, 255, 172, 114, 29 and 5 at ss_cold, and 255, 223, 149, 37 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
+The next three figures are from the CI run at commit 5d22506, and were not read again in the run at 63bd252; the model, its block decks and the specified mode's cells and layouts have not changed between the two.
 The model predicts a typical full-scale charge of 288.2 fC from its block runs alone, against the 280 fC that the frames bench uses.
 Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
 The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input, or 0.034 LSB at half scale.
 
-The four planted faults are all caught:
+### Auto-zero mode
+
+Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 63bd252, which ended `SIGNOFF PASS`.
+The auto-zero comparator, the clamp and the integration capacitor are schematics with estimated wire loads (netlist "schematic"); the reset switch is its extracted layout.
+
+| Row | Limit | Figure | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| offset_sigma | at most 4 mV | 0.311 mV (0.207 to 0.311 over the corners) | worst at tt, 30 samples at tt, ss_cold, ff_hot | schematic | offset_az |
+| offset_sigma_stretch | at most 0.5 mV (stretch) | 0.311 mV | worst at tt | schematic | offset_az |
+| latch_held_before_step | at most 0.1 V | 1.9 uV, worst of 30 samples | tt | schematic | offset_az |
+| latch_quiet_after_step | at most 0.1 V | 13.4 uV, worst of 90 samples | ss_cold | schematic | offset_az |
+| response_time | at most 400 ns | 206.1 ns, worst of 30 samples | ss_cold | schematic | response_az |
+| autozero_settling | at most 0.1 mV | 0.002 mV | ss_cold | schematic | settle_az |
+| autozero_ringing | 0 reversals | 0 | ss_cold | schematic | settle_az |
+| tail_headroom | at least 0 V | 0.096 V | tt_1v62 (0.117 V at ss_cold) | schematic | settle_az |
+| pair_current_autozero | at most 10 % | 1.75 % | tt_1v62 | schematic | settle_az |
+| gate_drift | at most 0.2 mV | 0.0146 mV over 255 us | ff_hot | schematic | settle_az |
+| gate_level_at_trip | at least 0 V | 0.467 V | ff_hot_rc_high | schematic | offset_az |
+| pair_vsd_at_trip | at least 0.1 V | 0.797 V | ff_hot_rc_high | schematic | offset_az |
+| integration_swing | at least 0.45 V | 0.605 V | ss_cold | schematic | frames_az |
+| codes_monotonic | at least 1 code | smallest code step 24 codes | ff_hot | schematic | frames_az |
+| conversion_cycles | at most 256 | 255 | every corner | schematic | frames_az |
+| code_mid | 64 to 192 | 113 to 148 | ff_hot, ss_cold | schematic | frames_az |
+| code_dark | 255 | 255 | every corner | schematic | frames_az |
+| code_bright | at most 4 | 3 | every corner | schematic | frames_az |
+| full_scale_supply | at most 3 % | 1.05 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | schematic | supply_az |
+| analog_power | at most 10 uW | 4.72 uW | tt | schematic | power_az |
+| powerdown_current | at most 100 nA | 1.24 nA | ff_hot | schematic | powerdown_az |
+| droop | at most 0.5 LSB | 0.14 LSB (specified mode 4.32 LSB) | tt | schematic | array |
+| array_ground_swing | at least 30 mV | 64.7 mV (auto-zero mode 82.0 mV) | tt | schematic | array |
+
+The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 128, 32 and 4 and two brighter ones of 20 and 100 times code 4, are 255, 194, 130, 34, 6, 3 and 3 at tt, 255, 221, 148, 39, 7, 3 and 3 at ss_cold, 255, 167, 113, 30, 6, 3 and 3 at ff_hot, 255, 213, 144, 38, 7, 3 and 3 at ff_hot_rc_high, and 255, 195, 131, 34, 6, 3 and 3 at tt_1v62.
+The mode meets codes_monotonic at ff_hot_rc_high, the crossing where the specified mode misses it (smallest step 31 codes).
+The smallest code is 3, because the control ignores crossings until the step.
+The eight-channel array at four corners is recorded in `doc/array.md`: the auto-zero droop is 0.19 to 0.40 LSB, worst at ss_cold, and the specified mode's 4.8 to 7.6 LSB.
+
+The two modes side by side, each from the run named:
+
+| Figure | Specified mode | Auto-zero mode |
+|---|---|---|
+| Offset sigma, worst corner | 2.32 mV (offset, extracted, ff_hot) | 0.311 mV (offset_az, schematic, tt) |
+| FPN estimate, 0.5 sigma / VDR at half scale | 0.144 % (2.32 mV over 0.805 V at ss_cold) | 0.026 % (0.311 mV over 0.605 V at ss_cold) |
+| FPN of the comparator from the model | 0.130 % (model, ss_cold, 60 samples) | no model yet |
+| Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 111 to 155, 33 % of their mean (frames, extracted, run outside CI with `signoff sim signoff/tomtick.toml frames --corner tt --samples 0 --at vdd=1.62,1.98`) | 131 to 129, 1.05 % of the mean crossing time (supply_az) |
+| Droop, three channels a mode, tt | 4.32 LSB (array) | 0.14 LSB (array) |
+| Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, schematic) |
+| Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.24 nA (powerdown_az, schematic) |
+
+The five planted faults, four of the specified mode and one of the auto-zero mode, are all caught:
 
 | Fault | Caught by |
 |---|---|
@@ -91,6 +140,7 @@ The four planted faults are all caught:
 | the gain-stage load biased from ibias instead of vbp | powerdown_current |
 | the input pair drawn and netlisted at minimum size | fpn_comparator |
 | a counter that wraps instead of saturating | logic_bench |
+| a latch in comparator_az cleared by rst alone, not by ref | latch_held_before_step of tomtick_az |
 
 `doc/datasheet.md` gives the channel's ports, timing and figures with its curves.
 Two records are kept outside CI, in `doc/crossings.md`.
@@ -157,7 +207,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last run on a clean clone took 883 s on 8 cores, of which the tomtick configuration's rows took 400 s and its planted faults 352 s.
+Its last run on a clean clone, at commit 63bd252, took 738 s on 8 cores; the tomtick configuration's rows took 196 s and its planted faults 227 s, and the tomtick_az configuration's rows 242 s and its planted fault 6 s.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

@@ -15,7 +15,7 @@ The three-channel bench's figures are in the README's results table, from the CI
 The eight-channel bench (`benches/array8.spice`, configuration `benches/array8.toml`) was run once with `make array8 ARRAY8_JOBS=4` at the four corners, on the schematic auto-zero blocks and the extracted reset switch and specified comparator.
 Each run holds 32 channels with their controls; the four runs took 28 minutes on four cores (88 CPU minutes), the ff_hot_rc_high run the longest.
 Every run ended with no sequence fault: every reset gate fell on the same edge, az and ref fell half a cycle and one cycle after it in every auto-zero channel, every lit channel slept two to three cycles after its last crossing, and no dark neighbour decided.
-Each run's operating point failed gmin and source stepping and was taken from ngspice's transient fallback, as in the three-channel bench before its gates were set apart; the eight-channel deck sets them apart in the same way.
+Each run's operating point failed gmin and source stepping and was found by ngspice's transient fallback, as in the three-channel bench in CI.
 
 | Corner | Ground swing, specified / auto-zero | Mid-scale crossing, dark neighbours, specified / auto-zero | Droop, specified | Droop, auto-zero |
 |---|---|---|---|---|

@@ -278,7 +278,7 @@ The short array bench puts three channels of each mode on one ground return, wit
 The first version, with every control loading the same library, crashed ngspice when two d_cosim instances shared an irreversible place, and after that fix all the controls of one run followed the first, because the Verilator shim keeps one output history for every instance that loads the same library.
 Each control now has its own place and its own copy of the library, made by the deck before the transient.
 XSPICE cuts trtol to 1 when A devices are present, which doubled the run; the deck sets xtrtol back to 7, and the droop moved by 0.03 LSB between the two settings.
-At time zero az is low, so the two gates of each auto-zero pair start at one level and the operating point fell into a transient fallback that cost a minute; the deck sets the gates apart with .ic, and the flush overwrites both.
+At time zero az is low, so the two gates of each auto-zero pair start at one level; the deck sets them apart with .ic, and the flush overwrites both. The operating point still fails gmin and source stepping in every run of the array benches and is found by ngspice's transient fallback, which signoff notes; the sequence checks of the deck (every reset gate, az and ref on its edge, every lit channel asleep after its crossing, no dark neighbour deciding) passed in every run.
 In the bench at tt (`signoff sim signoff/tomtick_az.toml array --corner tt --samples 0`, schematic) the shared ground moves by 64.7 mV in the specified mode and 82.0 mV in the auto-zero mode between all awake and all asleep, and the mid-scale crossing moves by 4.32 LSB in the specified mode and 0.14 LSB in the auto-zero mode between neighbours dark and bright.
 
 ### Settling figures read without their unit
