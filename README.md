@@ -218,7 +218,7 @@ The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is s
 | cells | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout | the Magic scripts that draw the comparator, its latch and the reset switch |
 | rtl | the conversion control and its d_cosim wrapper |
-| benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, the configuration of the crossings, and the eight-channel array bench with its configuration |
+| benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, the configuration of the crossings, the column subcircuit that both array benches include, and the eight-channel array bench with its configuration |
 | flow | the OpenROAD flow's configuration, constraints and script, and its report reader |
 | model | the pixel equation and its block runs, the FPN and agreement commands, the 22 x 22 frames, the control's cycle model and vector generator, the error budget, and the statistics of the long offset run |
 | signoff | the sign-off configurations, the locked limits and the pending list |
