@@ -6,7 +6,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 RTL    := rtl/tomtick_cosim.sv rtl/tomtick_ctrl.sv
 
-.PHONY: build layout pictures venv test channel channel-az budget clean vectors frames flow datasheet
+.PHONY: build layout lef pictures venv test channel channel-az budget clean vectors frames flow datasheet
 
 build: $(COSIM)/tomtick_cosim.so
 
@@ -28,11 +28,17 @@ $(COSIM)/tomtick_cosim.so: $(RTL)
 # Magic writes every generated device as a .mag in its working folder and reads
 # a stale one back, so each script runs in a fresh folder under build/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := comparator reset_switch
+LAYOUTS  := comparator reset_switch integration_cap az_clamp comparator_az channel_az
+PICTURES := comparator reset_switch comparator_az channel_az
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/comparator.gds: layout/latch.tcl
+$(BUILD)/gds/comparator_az.gds: layout/latch.tcl layout/preamp_az.tcl layout/reference_step.tcl
+
+# The channel reads its blocks from their GDS.
+$(BUILD)/gds/channel_az.gds: $(BUILD)/gds/reset_switch.gds $(BUILD)/gds/integration_cap.gds \
+	$(BUILD)/gds/az_clamp.gds $(BUILD)/gds/comparator_az.gds
 
 $(BUILD)/gds/%.gds: layout/%.tcl
 	rm -rf $(BUILD)/layout/$*
@@ -42,10 +48,23 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
 
+# LEF abstracts of the blocks that an array or a top level places
+LEFS := comparator comparator_az channel_az
+
+lef: $(LEFS:%=$(BUILD)/lef/%.lef)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/lef.tcl
+	rm -rf $(BUILD)/layout/lef_$*
+	mkdir -p $(BUILD)/layout/lef_$* $(BUILD)/lef
+	cd $(BUILD)/layout/lef_$* && LEF_CELL=$* LEF_GDS=$(abspath $<) magic -dnull -noconsole \
+		-rcfile $(MAGICRC) $(abspath layout/lef.tcl) < /dev/null > magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/lef_$*/magic.log; exit 1; }
+	mv $(BUILD)/layout/lef_$*/$*.lef $@
+
 # The pictures need KLayout's Python module, which $(PYTHON_EXE) has.
 pictures: layout
 	$(PYTHON_EXE) doc/layout_picture.py \
-		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(PICTURES)
 
 # The venv's python is a link to the system's, whose old time stamp would
 # make it look stale on every call, so a stamp file marks the install.
@@ -61,7 +80,7 @@ $(VENV)/installed: requirements.txt
 # pending list is printed whatever the verdicts.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: build layout venv
+test: build layout lef venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; done; \

@@ -51,8 +51,8 @@ xcontrol clk start rst_n cross 0 vlogic 0 reset_gate reset_drain pd done az ref
 .subckt az_column vdd vlogic column_ground vref_source light clk start rst_n
 + params: place=1 library="tomtick_cosim.so"
 rref vref_source vref 10k
-xchannel vdd column_ground reset_drain reset_gate pd vref ibias az ref vd cross channel_az
-xsink ibias column_ground bias_sink
+xchannel vdd column_ground reset_drain reset_gate pd vref nbias az ref vd cross channel_az
+xbias nbias column_ground bias_reference
 xphotodiode vd column_ground light photodiode
 xcontrol clk start rst_n cross vlogic vlogic 0 reset_gate reset_drain pd done az ref
 + array_control place={place} library={library}

@@ -32,14 +32,14 @@ vlight light 0 pwl(0 0 30u 0 30.001u 100k 49u 100k 49.001u 0)
 * Reference, bias and photodiode
 vref vref_source 0 0.6
 rref vref_source vref 10k
-xsink ibias 0 bias_sink
+xbias nbias 0 bias_reference
 xphotodiode vd 0 light photodiode
 
 * Channel
-xdut vdd 0 vrst rst pd vref ibias az ref vd cross channel_az
+xdut vdd 0 vrst rst pd vref nbias az ref vd cross channel_az
 xcross_load cross 0 0 vlogic vlogic cross_buffered sky130_fd_sc_hd__buf_2
 
-.save i(vdd) v(cross) v(ibias)
+.save i(vdd) v(cross) v(xdut.ibias)
 .tran 10n 67u
 
 * Windows start 3 us after pd rises. Take averages, never samples, because the
@@ -47,7 +47,7 @@ xcross_load cross 0 0 vlogic vlogic cross_buffered sky130_fd_sc_hd__buf_2
 .meas tran ipd_clear_na avg par('-1e9 * i(vdd)') from=13u to=28u
 .meas tran ipd_crossed_na avg par('-1e9 * i(vdd)') from=52u to=67u
 .meas tran ipd_na param='max(ipd_clear_na, ipd_crossed_na)'
-.meas tran v_ibias avg v(ibias) from=13u to=28u
+.meas tran v_ibias avg v(xdut.ibias) from=13u to=28u
 
 * Worst cross level over each window, so a latch that drifts shows
 .meas tran cross_clear_v max v(cross) from=13u to=28u

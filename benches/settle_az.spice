@@ -34,13 +34,17 @@ xsink ibias 0 bias_sink
 xdut vdd 0 inp vref ibias pd rst az ref cross comparator_az
 xload cross 0 0 vlogic vlogic cross_buffered sky130_fd_sc_hd__buf_2
 
+* Tail probe
+* A copy of one tail unit at the tail's own gate and drain, through
+* unloading sources, since the extracted comparator's devices carry no names
+* to probe. The rows that use it run without mismatch.
+eprobe_gate probe_gate 0 xdut.vbp 0 1
+eprobe_drain probe_drain 0 xdut.xpre.tail 0 1
+xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 save v(vdd) v(az) v(cross) v(xdut.xpre.g1) v(xdut.xpre.g2) v(xdut.xpre.tail) v(xdut.xpre.held)
-+ @m.xdut.xpre.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xpre.xtail1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre.xtail2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre.xtail3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre.xtail4.msky130_fd_pr__pfet_01v8[id]
++ @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 tran 10n 275u 0 50n
 
 let supply = v(vdd)[0]
@@ -90,10 +94,10 @@ if t_az gt t_az_rise and t_az_rise gt 0
 
   * Headroom while auto-zeroed, against the integrating tail
   meas tran tail_az find v(xdut.xpre.tail) at=$&t_final
-  meas tran vdsat_az find @m.xdut.xpre.xtail1.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_final
+  meas tran vdsat_az find @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_final
   let tail_margin_v = supply - tail_az - abs(vdsat_az)
   echo "tail_margin_v = $&tail_margin_v"
-  let tail_current = @m.xdut.xpre.xtail1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpre.xtail2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpre.xtail3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpre.xtail4.msky130_fd_pr__pfet_01v8[id]
+  let tail_current = 4 * @m.xprobe.msky130_fd_pr__pfet_01v8[id]
   let t_integrating = t_az + 20u
   meas tran current_az find tail_current at=$&t_final
   meas tran current_integrating find tail_current at=$&t_integrating

@@ -19,8 +19,8 @@ vlogic vlogic 0 {vdd}
 * Channel
 vref vref_source 0 0.6
 rref vref_source vref 10k
-xchannel vdd 0 reset_drain reset_gate pd vref ibias az ref vd cross channel_az
-xsink ibias 0 bias_sink
+xchannel vdd 0 reset_drain reset_gate pd vref nbias az ref vd cross channel_az
+xbias nbias 0 bias_reference
 xphotodiode vd 0 light photodiode
 
 * Logic

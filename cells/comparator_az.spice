@@ -27,8 +27,4 @@ xclear_norn2 clear_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 a
 xclear_delay vss clear_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclear_invp clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclear_invn clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads
-cwire_pre pre vss 2f
-cwire_p2 p2 vss 2f
 .ends comparator_az

@@ -48,17 +48,17 @@ xc_held held turn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * store switch, a T whose middle is pulled to vdd while open
 * The open switch then sees its gate far below both sides, so held does not
 * leak towards out, which sits near vss before the trip.
-xstore1 held az store_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstore2 store_mid az out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstore_park store_mid az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstore1 held az store_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstore2 store_mid az out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstore_park store_mid az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero switches, a matched pair onto the common level
 * Both gates see one level, so their own charge injection is common mode.
 * L = 0.35 um for leakage at ff, 85 C. Once az is low each gate stays near
 * or above the switch's gate (0 V), so the off switch's VGS is at most a few
 * tens of mV.
-xaz1 g1 az vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaz2 g2 az vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaz1 g1 az vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaz2 g2 az vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * auto-zero level
 * vdd less the tail's margin less a replica of the pair's VGS, so the tail
@@ -67,17 +67,12 @@ xaz2 g2 az vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42
 * margin is that current through the resistor. It is on only while az is
 * high.
 xmargin vdd replica vss sky130_fd_pr__res_high_po_0p35 l=450
-xreplica vaz vaz replica replica sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xreplica vaz vaz replica replica sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlevel_sink vaz vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn_source bn_feed vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn_on vbn az_b bn_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn_off vbn az_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaz_invp az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xaz_invn az_b az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads
-cwire_g1 g1 vss 2f
-cwire_g2 g2 vss 2f
-cwire_vaz vaz vss 2f
+xbn_on vbn az_b bn_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn_off vbn az_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaz_invp az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaz_invn az_b az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends preamp_az
