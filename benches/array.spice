@@ -86,19 +86,13 @@ xaz_bright_mid vdd vlogic ground_az_bright vref_az az_mid clk start rst_n az_col
 xaz_bright_right vdd vlogic ground_az_bright vref_az az_bright clk start rst_n az_column
 + place=12 library="./array_control_12.so"
 
-* Starting state of the auto-zero gates
+* Starting state
 * The control holds az low at time zero, so the two gates of every auto-zero
-* pair float at the same level and leave the latch near metastable. The
-* gates are set apart here so that each latch starts on a side; the operating
-* point still fails gmin and source stepping and is found by ngspice's
-* transient fallback, which the run log shows. The flush overwrites both
-* gates, and the sequence checks below show every channel in step.
-.ic v(xaz_dark_left.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_left.xchannel.xcomp.xpre.g2)=0.6
-.ic v(xaz_dark_mid.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_mid.xchannel.xcomp.xpre.g2)=0.6
-.ic v(xaz_dark_right.xchannel.xcomp.xpre.g1)=0.3 v(xaz_dark_right.xchannel.xcomp.xpre.g2)=0.6
-.ic v(xaz_bright_left.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_left.xchannel.xcomp.xpre.g2)=0.6
-.ic v(xaz_bright_mid.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_mid.xchannel.xcomp.xpre.g2)=0.6
-.ic v(xaz_bright_right.xchannel.xcomp.xpre.g1)=0.3 v(xaz_bright_right.xchannel.xcomp.xpre.g2)=0.6
+* pair float at one level and the operating point fails gmin and source
+* stepping; ngspice's transient fallback finds it, as the run log shows. The
+* flush sets both gates, and the sequence checks below show every channel in
+* step. The gates carry no .ic, because the extracted comparator names them
+* otherwise and an .ic on a missing node voids the run.
 
 * Run monitor, high once every mid-scale channel holds its code
 bfinished finished 0 v = {vdd}
