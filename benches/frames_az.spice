@@ -7,10 +7,11 @@ Tomtick auto-zero frames, seven conversions back to back from dark to 100 times 
 
 * Photocurrents
 * qfs is the typical full-scale charge of this mode, the photocurrent times the
-* crossing time from the fall of reset_gate. A run at tt on the schematic with
-* qfs = 250 fC, 1.302 nA and 1.953 nA gave codes 193 and 129, with cross rising
-* 191.07 us and 127.77 us after the gate fall, which is 249 and 250 fC.
-.param qfs=250f
+* crossing time from the fall of reset_gate. A run at tt on the extracted
+* comparator, clamp and integration capacitor with qfs = 250 fC (1.953 nA)
+* gave code 141, with cross rising 139.68 us after the gate fall, which is
+* 273 fC. The schematic with its estimated wire loads had given 250 fC.
+.param qfs=273f
 .param fclk=1meg light_sensitivity=1p
 .param light_192={qfs * fclk / 192 / light_sensitivity}
 .param light_128={qfs * fclk / 128 / light_sensitivity}

@@ -7,7 +7,7 @@ Tomtick auto-zero channel, one mid-scale frame for the whole channel's mismatch 
 
 * Photocurrent
 * qfs is the typical full-scale charge of frames_az, so this is its mid-scale light.
-.param qfs=250f
+.param qfs=273f
 .param fclk=1meg light_sensitivity=1p
 .param light_128={qfs * fclk / 128 / light_sensitivity}
 .csparam supply={vdd}

@@ -7,7 +7,7 @@ Tomtick auto-zero full scale across the supply, one mid-scale frame at 1.62 V an
 
 * Photocurrent
 * qfs is the typical full-scale charge measured with the frames_az bench.
-.param qfs=250f
+.param qfs=273f
 .param fclk=1meg light_sensitivity=1p
 .param light_128={qfs * fclk / 128 / light_sensitivity}
 .csparam clock_rate={fclk}

@@ -91,3 +91,34 @@ The auto-zero mode was reviewed before any design work in the same way, by a rev
      - medium
      - CI holds a short array bench (three channels a mode at tt), with eight channels at every corner as the make target array8, recorded in the array record. The offset bench runs fast to 20 mV above the trip and then at 2 mV/us.
      - droop and array_ground_swing (array, tt, three channels a mode), the eight-channel runs in the column array record, and the CI time in the README.
+
+Auto-zero mode as built
+-----------------------
+
+The mode as built on schematic transistors was read again as netlists and waveforms, with its whole CI run on a clean clone and single frames of the channel run with its own ground and supply held or stepped.
+Each finding below has its fix and the run that covers it, or says plainly that the run comes with the mode's model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The mode's mismatch was measured only on the comparator, with inp driven from a 10 kOhm source. At the ref fall the tail follows g2 down and pulls g1 through the pair's gate capacitance, and C1 carries about 30 mV of that into the capacitive integration node, so the kick's spread and the ratios of C1, C2, the grounded MIMs and CD were in no mismatch run.
+     - medium
+     - A bench of one mid-scale frame of the whole channel (mismatch_az), whose figure is the crossing time from the reset gate's fall in clock periods, and which prints the move of vd at the ref fall.
+     - fpn_channel (tomtick_az, ss_cold, 30 samples, on the extracted comparator, clamp, reset switch and integration capacitor), with its stretch row at 0.02 %. The kick at each corner, schematic against extracted, is recorded in the design notes. crossing_mid of the channel_az configuration runs the same bench on the whole channel extracted as one cell.
+   * - The full scale is the step less the channel's ground at the sample, so a ground held 30 mV high from before the sample moves the mid-scale crossing by about 5 %, where the specified mode moves by well under 1 LSB. The array bench cannot see it, since every channel is awake at the sample.
+     - medium
+     - Each mode's sensitivity to its ground is measured by block runs in two parts (held from before the sample, stepped during integration), and the full-array model renders both and gives the bus width that keeps each within its figure.
+     - Not run yet. It comes with the mode's model (ground terms from block runs at each corner, and the full arrays' flat field and bright bar), and stands in the pending list under auto-zero-model.
+   * - The mode samples the reset switch's kTC noise away and adds the kTC noise sampled on g1, g2 and the stored gate when az falls, and neither mode's temporal noise was stated.
+     - low
+     - A temporal-noise estimate at half scale for each mode, from its sampled kTC terms and the comparator's .noise, stated as an estimate.
+     - Not run yet. It comes with the mode's model, and stands in the pending list under auto-zero-model.
+   * - With eight channels a mode the auto-zero droop was larger than with three for a smaller ground swing (0.25 against 0.14 LSB at tt, 0.40 LSB at ss_cold), by a path not traced.
+     - medium
+     - Rerun the eight-channel array at its four corners on the drawn channel, trace the path, and compare it with the full-array model.
+     - The three-channel array bench in CI now simulates the extracted comparator, clamp and integration capacitor (droop, tt). The eight-channel rerun on the drawn blocks and its comparison with the model come with the mode's model, and stand in the pending list under auto-zero-model.

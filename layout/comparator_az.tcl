@@ -127,18 +127,21 @@ namespace eval comparator_az {
     # Devices
     # The L = 20 um NOR pull-ups lie along the row, one above the other: the
     # lower has its gate contact below, for rst from underneath, and the
-    # upper above, for ref from the channel.
+    # upper above, for ref from the channel. Each has its own ring, with a
+    # vdd poly and metal1 line between the two, because their gates would
+    # otherwise couple rst onto ref.
     # Where rings abut, only one of them carries metal1 on its rail side,
     # since the mcon rows of two rings do not line up where they overlap.
     # The other devices reach the rail on their own drops.
     set long_lower [draw::device pfet_01v8 w 0.42 l 20 topc 0 viagb 100]
-    set long_upper [draw::device pfet_01v8 w 0.42 l 20 botc 0 gbc 0]
+    set long_upper [draw::device pfet_01v8 w 0.42 l 20 botc 0]
     set bias_unit [draw::device pfet_01v8 w 2 l 2 botc 0 viagb 100]
     set switch_p [draw::device pfet_01v8 w 0.42 l 0.35 botc 0 viagb 100]
     set switch_p_edge [draw::device pfet_01v8 w 0.42 l 0.35 botc 0 grc 0]
     set switch_n [draw::device nfet_01v8 w 0.42 l 0.35 topc 0]
     set switch_n_edge [draw::device nfet_01v8 w 0.42 l 0.35 topc 0 grc 0]
-    set switch_n_tied [draw::device nfet_01v8 w 0.42 l 0.35 topc 0 grc 0 viagt 100]
+    set switch_n_tied [draw::device nfet_01v8 w 0.42 l 0.35 topc 0 viagt 100]
+    set switch_n_low [draw::device nfet_01v8 w 0.42 l 0.35 botc 0 viagb 100]
     set park [draw::device nfet_01v8 w 1 l 0.35 topc 0 viagt 100 grc 0]
     set pass [draw::device nfet_01v8 w 2 l 0.35 topc 0]
     set delay [draw::device nfet_01v8 w 2 l 2 topc 0 viagt 100]
@@ -157,7 +160,7 @@ namespace eval comparator_az {
     draw::place preamp_az xpre $preamp_x $preamp_y
 
     set lower_y [expr {$pfet_bottom + 190}]
-    set upper_y [expr {$lower_y + 346}]
+    set upper_y [expr {$lower_y + 496}]
     set switch_y [expr {$pfet_bottom + 190}]
     set unit_y [expr {$pfet_bottom + 348}]
     draw::place $long_lower xclear_norp1 2360 $lower_y
@@ -173,8 +176,7 @@ namespace eval comparator_az {
     set park_y [expr {$nfet_top - 243}]
     set wide_y [expr {$nfet_top - 343}]
     draw::place $delay xclear_delay 1785 $wide_y
-    draw::place $switch_n_edge xclear_norn2 2400 $switch_n_y
-    draw::place $switch_n_tied xclear_norn1 2756 $switch_n_y
+    draw::place $switch_n_tied xclear_norn2 2400 $switch_n_y
     draw::place $switch_n xclear_invn 3112 $switch_n_y
     set pass_x [expr {$amp_x - 563}]
     set park_x [expr {$pass_x - 356}]
@@ -183,11 +185,16 @@ namespace eval comparator_az {
     draw::place $park xbias_xpark $park_x $park_y
     draw::place $pass xbias_xpass $pass_x $wide_y
     draw::place $amp xgain_xamp $amp_x $switch_n_y
+
+    # The rst input of the NOR sits in the bottom band over its own pin, so
+    # that rst never rises past the lower pull-up.
+    set rst_n_y 240
+    draw::place $switch_n_low xclear_norn1 [column rst] $rst_n_y
     select clear
 
     # Wells and rails
     # One n-well under the whole pfet row, joined to the latch band's wells
-    draw::rect nwell 164 1424 8086 2192
+    draw::rect nwell 164 1424 8086 2400
     draw::rect metal1 0 0 $width $vss_top
     draw::rect metal1 0 $vdd_bottom $width $vdd_top
     set rail_bottom [expr {$nfet_top - 40}]
@@ -216,14 +223,12 @@ namespace eval comparator_az {
         drop $x [expr {$x + 46}] $pfet_bottom [expr {$unit_y - 236}]
     }
 
-    # Stack node of the pull-ups
-    drop 308 354 [expr {$lower_y + 78}] [expr {$upper_y - 78}]
 
     # nfet sources
     foreach x {1533 1991} {
         drop $x [expr {$x + 46}] [expr {$wide_y + 231}] $rail_bottom
     }
-    foreach x [list 2313 2797 3025 [expr {$invn_x + 41}]] {
+    foreach x [list 2313 3025 [expr {$invn_x + 41}]] {
         drop $x [expr {$x + 46}] [expr {$switch_n_y + 73}] $rail_bottom
     }
     drop [expr {$park_x - 87}] [expr {$park_x - 41}] [expr {$park_y + 131}] $rail_bottom
@@ -235,7 +240,7 @@ namespace eval comparator_az {
     draw::rect metal1 4366 [expr {$upper_y - 78}] 4590 [expr {$upper_y + 6}]
     drop 4540 4590 [expr {$upper_y - 78}] [expr {[track clear_b] + 32}]
     land clear_b 4565
-    draw::rect metal1 2441 [expr {$switch_n_y - 5}] 2715 [expr {$switch_n_y + 65}]
+    draw::rect metal1 2441 [expr {$switch_n_y - 5}] 2608 [expr {$switch_n_y + 65}]
     drop 2548 2608 [expr {[track clear_b] - 32}] [expr {$switch_n_y + 65}]
     land clear_b 2578
     drop 1754 1816 [expr {[track clear_b] - 32}] [expr {$wide_y - 201}]
@@ -326,9 +331,9 @@ namespace eval comparator_az {
     draw::rect metal2 $x0 $gate_via $x1 $y1
 
     # Metal3 columns from the bottom edge
-    # ref and rst stop on the clear logic below the preamp, and az rises
-    # straight to the preamp's pin from underneath.
-    foreach net {ref rst ibias pd} {
+    # ref stops on the clear logic below the preamp, and az rises straight
+    # to the preamp's pin from underneath.
+    foreach net {ref ibias pd} {
         draw::via2 [column $net] 50
         draw::rect metal2 [expr {[column $net] - 37}] 0 [expr {[column $net] + 37}] 100
     }
@@ -343,10 +348,50 @@ namespace eval comparator_az {
     stack [column ref] [expr {$upper_y + 70}]
     stack [column ref] $bar_y
 
-    # rst: lower pull-up, NOR input
-    riser [column rst] 50 $bar_y
-    stack [column rst] [expr {$lower_y - 70}]
-    stack [column rst] $bar_y
+    # rst: NOR input in the bottom band, lower pull-up
+    set x [column rst]
+    draw::rect metal2 [expr {$x - 37}] 0 [expr {$x + 37}] [expr {$lower_y - 38}]
+    draw::via1 $x [expr {$rst_n_y + 80}]
+    draw::via1 $x [expr {$lower_y - 70}]
+    draw::rect metal1 2669 90 2715 [expr {$rst_n_y - 60}]
+
+    # clear_b from the rst input's drain, on metal2 up to its track
+    draw::rect metal1 2797 [expr {$rst_n_y - 60}] 3112 [expr {$rst_n_y + 4}]
+    draw::via1 3080 [expr {$rst_n_y - 28}]
+    draw::rect metal2 3066 [expr {$rst_n_y - 28}] 3094 [track clear_b]
+
+    # Shields round rst
+    # Magic couples wires up to 8 um apart, so rst runs between vss lines on
+    # metal2 and metal3 under a vss metal3 plate, and a vdd metal2 roof
+    # covers the lower pull-up's gate. p2, ref and az cross only over these.
+    foreach x {2590 2934} {
+        draw::rect metal2 [expr {$x - 30}] 0 [expr {$x + 30}] 1257
+        stack $x 50
+    }
+    draw::rect metal3 2540 0 2990 1720
+    draw::rect metal3 2990 1200 3220 1720
+    set roof_top 1960
+    draw::rect metal2 170 1313 2663 $roof_top
+    draw::rect metal2 2663 1668 2998 $roof_top
+    draw::rect metal2 2849 1313 2998 1668
+    draw::rect metal2 3162 1313 4480 $roof_top
+    foreach x {260 1300 2200 2600 2900 3400 4400} {
+        draw::via1 $x 1406
+    }
+
+    # vdd poly and metal1 between the pull-ups' gates, under the roof
+    set shield_y [expr {$lower_y + 248}]
+    draw::rect poly 60 [expr {$shield_y - 32}] 4480 [expr {$shield_y + 32}]
+    draw::rect metal1 390 [expr {$shield_y - 32}] 4480 [expr {$shield_y + 32}]
+    draw::rect locali 10 [expr {$shield_y - 37}] 124 [expr {$shield_y + 37}]
+    draw::rect polycont 80 [expr {$shield_y - 17}] 114 [expr {$shield_y + 17}]
+    draw::rect viali 20 [expr {$shield_y - 17}] 54 [expr {$shield_y + 17}]
+    foreach x {1000 2400 3800} {
+        draw::via1 $x $shield_y
+    }
+
+    # Stack node of the pull-ups
+    drop 308 354 [expr {$lower_y + 78}] [expr {$upper_y - 78}]
 
     # az
     set az_via [expr {$nfet_top - 10}]

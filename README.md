@@ -46,7 +46,11 @@ The control selects the mode with its static input `az_mode`; with it low, `az` 
 `comparator_az` holds C1, C2, `reference_step`, `preamp_az`, `bias_mirror` (with ibias and pd), `gain_stage` and `latch`.
 
 The mode's cells are `preamp_az`, `reference_step`, `comparator_az`, `az_clamp` and `channel_az` in `cells/`; it reuses `reset_switch`, `integration_cap`, `bias_mirror`, `gain_stage` and `latch` unchanged.
-They are schematics with estimated wire loads and are not drawn yet; the reset switch is simulated from its layout, as in the specified mode.
+Each channel has its own bias sink, an NMOS on the shared gate line `nbias`, because a shared current line would be parked on vss by the first channel to sleep.
+
+Every block of both modes is drawn.
+The channel cell `channel_az` places the reset switch, the integration capacitor, the clamp, the sink and `comparator_az`, with vdd and vss rails along its top and bottom edges and the shared lines (nbias, vrst, vref, rst, ref, az) running straight across it on metal2, so that channels abut side by side at a pitch of 44.3 um and rows abut on their rails, the row above mirrored.
+`pd`, `cross` and `vd` are the channel's own pins, on metal4 inside the cell.
 
 ## Results
 
@@ -191,7 +195,8 @@ The auto-zero mode's limits file, `signoff/tomtick_az.limits.toml`, is the proje
 The project needs the tools of the SKY130 chip machine on `PATH` (ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenSTA, and `signoff`, the project's sign-off command), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with numpy, scipy, matplotlib and pytest (installed into `build/venv` from `requirements.txt`).
 
 ```
-make layout        # builds build/gds/comparator.gds and build/gds/reset_switch.gds with Magic
+make layout        # builds every block's GDS in build/gds with Magic
+make lef           # the LEF abstracts of the two comparators and the channel cell in build/lef
 make channel       # builds the logic and the layouts and prints the five codes of the frames bench at tt
 make channel-az    # the same for the auto-zero mode: the seven codes of its frames bench at tt
 make test          # pytest, then signoff run on every configuration in signoff/, then the pending list
@@ -216,7 +221,7 @@ The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is s
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, with the reason for each size beside the device |
-| layout | the Magic scripts that draw the comparator, its latch and the reset switch |
+| layout | the Magic scripts that draw every block (the comparator and its latch, the reset switch, the integration capacitor, the auto-zero comparator with its preamplifier and reference step, the clamp and the channel cell), their shared drawing procedures, and the LEF writer |
 | rtl | the conversion control and its d_cosim wrapper |
 | benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, the configuration of the crossings, the column subcircuit that both array benches include, and the eight-channel array bench with its configuration |
 | flow | the OpenROAD flow's configuration, constraints and script, and its report reader |
