@@ -286,3 +286,66 @@ In the bench at tt (`signoff sim signoff/tomtick_az.toml array --corner tt --sam
 The first CI run of the mode failed autozero_settling with a settle_mv of 0.002 against at most 0.1 mV, because signoff takes a figure that far below its limit to lack its unit's prefix.
 The figure is in mV, so settle_az lists settle_mv and drift_mv as printed; the limits are unchanged.
 The same run also failed droop, because the array bench's deck had been left out of the commit.
+
+## Drawing the auto-zero mode
+
+Every block of the auto-zero mode is drawn by Magic scripts from the PDK's device generators: `layout/preamp_az.tcl` and `layout/reference_step.tcl` draw their cells for `layout/comparator_az.tcl`, which places them with the latch of the specified comparator (`layout/latch.tcl`, unchanged), the bias mirror, the gain stage and the latch-clear logic.
+`layout/integration_cap.tcl`, `layout/az_clamp.tcl` and `layout/channel_az.tcl` draw the integration capacitor, the clamp and the channel cell, and the channel reads its blocks from their GDS.
+The procedures that every new script shares (device, placement, vias with their landing pads, ports) are in `layout/draw.tcl`.
+
+| Cell | Size | Area (signoff) |
+|---|---|---|
+| preamp_az | 37.5 x 51.4 um | 1927.5 um2 |
+| reference_step | | 81.2 um2 |
+| comparator_az | 40.5 x 69.9 um | 2830.9 um2 |
+| az_clamp | 10.5 x 5.21 um | 54.7 um2 |
+| integration_cap | 11.86 x 10.4 um | 123.3 um2 |
+| channel_az | 44.3 x 82.15 um | 3639.2 um2 |
+
+The preamplifier holds the five MIMs over its devices: the grounded gate capacitors side by side at the top on one shared vss plate, C1 and C2 side by side in the middle, and the stored gate's capacitor centred at the bottom, each pair mirrored about the pair's centre line.
+The input pair is ABBA between tail-tied dummies as in the specified comparator, g1 on the outer units and g2 on the inner ones, and the two auto-zero switches are mirrored about the centre line with their gate stacks placed alike between the capacitor rows.
+The 450 um poly resistor of the auto-zero level is 16 series segments, which LVS merges into one.
+The channel is 44.3 um wide, the comparator's 40.5 um plus a 3 um side column for vd, vref and the clamp's vdd and a 0.75 um margin.
+Its lower row (clamp, reset switch and sink) stands on the vss rail, the six shared lines run above it on metal2 (nbias, vrst, vref, rst, ref, az from the bottom), and the comparator hangs from the vdd rail.
+A two-by-two tile, the upper row mirrored onto the shared vdd rail, was drawn from the channel's GDS by a scratch script and was clean in DRC and matched four channels in LVS; a tile sharing the vss rail instead was clean and matched too.
+That check is not in CI.
+
+### A shared bias current line
+
+A channel parks its own ibias pin on vss when it sleeps, so an ibias line shared by abutted channels would be pulled to vss by the first channel to decide, and every channel still awake would lose its bias.
+Each channel now has its own sink, an NMOS (W 2 um, L 4 um) whose gate is the shared line nbias, fed by one reference diode, and parks only its own ibias.
+The benches of the channel give nbias from a bench reference of 0.5 uA into a matching diode (`bias_reference`).
+
+### Failures met while drawing
+
+| Failure | Cause | Fix |
+|---|---|---|
+| port labelling stopped with "wrong # args" | inside namespace `draw`, `port make` found `draw::port` itself | `draw::port` calls `magic::port make` |
+| two devices drawn into one cell | Magic names a generated device by a short hash of its parameters, and `nfet_01v8 w 2 l 0.35 topc 0 viagt 100` hashed like `w 1 l 0.35 topc 0 viagt 100 grc 0` | the comparator script stops on a name already made with other parameters |
+| met1.2 at abutted rings that carry metal1 | the generator's ring metal1 stops 0.05 um short of the shared centre line | 0.2 um metal1 fill across each shared boundary |
+| mcon spacing at abutted rings | two rings with metal1 on one rail side give contact rows that do not line up | one ring of each abutted group keeps its metal1, the others drop to the rail on their own |
+| LVS: untied substrate in the preamplifier | no p-tap reached vss by metal | the mirror devices' rings carry metal1 below, joined to the source straps |
+| LVS short of clear_nor_mid to vdd | ring metal1 of the long pull-ups crossed the stack node's drop | the inner ring sides carry no metal1 |
+| g1 coupled to az twice as much as g2 (0.19 against 0.095 fF) | g1's line saw the switches' az contacts | a vss line between the switches and the gate lines, 0.089 and 0.093 fF |
+| 0.94 fF from the preamplifier output to turn | the output column ran under the stored gate's capacitor | column moved 3.7 um, output from 2.90 to 2.04 fF |
+| held coupled 0.09 fF more to g2 than to g1 | Magic counts sidewall coupling out to 8 um, and held's metal4 run was 7.8 um from C2's plate | run moved to 8.1 um |
+| MIM spacing (capm.2b) | a MIM bottom plate needs 1.2 um to any other metal3 | the integration capacitor and the vd stack were placed apart, and the comparator sits 12.25 um up the channel |
+| `findlabel` gave a pin of the wrong cell | after `load` it does nothing while the box still belongs to the previous cell | the box is reset first and the label text is checked |
+| vd coupled 1.27 fF to vref | the vd line ran beside the vref line | the shared lines were reordered, 0.05 fF |
+| met3.3d and met2.3 | the vss plate and the vdd roof over rst count as wide metal | wider spacing and wider slots |
+
+### The rst edge on g2 while auto-zeroed
+
+The first extracted comparator failed autozero_settling and autozero_ringing: at the fall of rst, half a cycle before az falls, g2 dipped 0.7 mV and came back, against 0.1 mV over the last microsecond (settle_az, ss_cold, nominal, 0.629 mV and one reversal).
+rst coupled 0.186 fF onto p2, which moves g2 through C2, and 1.96 fF onto ref and 0.27 fF onto az.
+With only the rst-to-p2 capacitors taken out of the extracted netlist the move was 0.12 mV, and with every capacitor on rst taken out 0.05 mV.
+A vss strip under p2 alone did nothing, because Magic's fringe coupling reaches 8 um, so rst now runs low in the cell, between vss lines on metal2 and metal3 under a vss metal3 plate, with a vdd metal2 roof over the long pull-up it drives.
+rst couples 0.0034 fF to p2, 0.016 fF to ref and 0.0028 fF to az, and the move is 0.055 mV with no reversal.
+The longer clear_b route delays the latch's release by about 4 %.
+
+### Systematic offset of the drawn comparator
+
+The extracted comparator trips about 3.3 mV early at tt and 6.0 mV early at ff_hot (offset_az, nominal), where the schematic trips 0.08 mV early.
+With every parasitic capacitor taken out of the extracted netlist it is 0.23 mV, and with only the capacitors of az and az_b onto the bottom plates inp and p2 left in it is 3.0 mV.
+At the fall of az those edges kick both plates while the gates are being sampled (az to inp 1.04 fF and to p2 0.55 fF, az_b to inp 0.98 fF).
+The offset moves every channel alike, so it adds no FPN, and the offset rows are on the sigma.
