@@ -36,9 +36,12 @@ def picture(gds, png, layer_properties):
         node.visible = info is not None and (info.layer, info.datatype) in SHOWN
     view.zoom_fit()
 
+    # The longer side is WIDTH, so a tall cell stays as small as a wide one.
     box = view.cellview(0).cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image(png, WIDTH, height)
+    if box.height() > box.width():
+        view.save_image(png, int(WIDTH * box.width() / box.height()), WIDTH)
+    else:
+        view.save_image(png, WIDTH, max(200, int(WIDTH * box.height() / box.width())))
 
 
 def main(argv):

@@ -54,20 +54,20 @@ The channel cell `channel_az` places the reset switch, the integration capacitor
 
 ## Results
 
-Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 63bd252, which ran the four configurations in `signoff/` whole and ended `SIGNOFF PASS` for each.
-The comparator and the reset switch are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
-The integration capacitor, the kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
+Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit bb707df, which ran the six configurations in `signoff/` whole.
+The comparator, the reset switch and the integration capacitor are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
+The kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | offset_sigma | at most 4 mV | 2.32 mV (2.20 to 2.32 over the corners) | worst at ff_hot, 30 samples each | extracted | offset |
 | response_time | at most 400 ns | 279.2 ns, worst of 30 samples | ss_cold | extracted | response |
-| integration_swing | at least 0.45 V | 0.805 V | ss_cold | extracted | swing |
-| codes_monotonic | at least 1 code | smallest code step 24 codes | worst at ss_cold | extracted | frames |
+| integration_swing | at least 0.45 V | 0.804 V | ss_cold | extracted | swing |
+| codes_monotonic | at least 1 code | smallest code step 23 codes | worst at ff_hot | extracted | frames |
 | conversion_cycles | at most 256 | 255 | every corner | extracted | frames |
-| code_mid | 64 to 192 | 114 to 149 | ss_cold, ff_hot | extracted | frames |
-| code_mid_typical | 112 to 144 | 132 | tt | extracted | frames |
+| code_mid | 64 to 192 | 118 to 155 | ss_cold, ff_hot | extracted | frames |
+| code_mid_typical | 112 to 144 | 137 | tt | extracted | frames |
 | analog_power | at most 10 uW | 4.50 uW | tt | extracted | power |
 | powerdown_current | at most 100 nA | 0.117 nA | ff_hot | extracted | powerdown |
 | fpn_comparator | at most 0.5 % | 0.130 %, sigma of 60 samples | ss_cold | model on extracted block runs | model |
@@ -81,9 +81,10 @@ The model rows take their parameters from block runs on the same extracted netli
 | fpn_comparator_stretch | at most 0.3 % (stretch) | 0.130 % | ss_cold | model | model |
 
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
-The comparator takes 992.7 um2 and the reset switch 15.4 um2.
-The five codes of the frames bench are 255, 199, 132, 33 and 5 at tt, 255, 172, 114, 29 and 5 at ss_cold, and 255, 223, 149, 37 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
-The next three figures are from the CI run at commit 5d22506, and were not read again in the run at 63bd252; the model, its block decks and the specified mode's cells and layouts have not changed between the two.
+The comparator takes 992.7 um2, the reset switch 15.4 um2 and the integration capacitor 123.3 um2.
+The five codes of the frames bench are 255, 206, 137, 34 and 5 at tt, 255, 177, 118, 30 and 5 at ss_cold, and 255, 232, 155, 39 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
+The drawn integration capacitor adds about 10 fF of its own wiring to vd, which moves the mid-scale code at tt from 132 (the CI run at 63bd252, capacitor as a schematic) to 137; the frames bench keeps its qfs of 280 fC.
+The next three figures are from the CI run at commit 5d22506, and were not read again since; the model and its block decks have not changed, while the capacitor under them is now drawn.
 The model predicts a typical full-scale charge of 288.2 fC from its block runs alone, against the 280 fC that the frames bench uses.
 Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
 The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input, or 0.034 LSB at half scale.
@@ -182,13 +183,16 @@ The model, agreement, logic and flow benches of the tomtick configuration are co
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
-| signoff/tomtick.toml | models | reset_switch and comparator from their layouts, integration_cap from its schematic | every row of the specification, with the model, logic and flow as command benches |
-| signoff/comparator.toml | analog | comparator | offset_sigma, with DRC, LVS and extraction |
+| signoff/tomtick.toml | models | reset_switch, comparator and integration_cap from their layouts | every row of the specification, with the model, logic and flow as command benches |
+| signoff/comparator.toml | analog | comparator | offset_sigma, with DRC, LVS, extraction and its LEF |
 | signoff/reset_switch.toml | analog | reset_switch | integration_swing, with DRC, LVS and extraction |
-| signoff/tomtick_az.toml | models | reset_switch and the specified comparator from their layouts, comparator_az, az_clamp and integration_cap from their schematics | the auto-zero mode's own rows, at tt, ss_cold, ff_hot, ff_hot_rc_high (ff, 1.98 V, 85 C, passives high) and tt_1v62 |
+| signoff/tomtick_az.toml | models | reset_switch, integration_cap, comparator_az, az_clamp and the specified comparator from their layouts | the auto-zero mode's own rows, at tt, ss_cold, ff_hot, ff_hot_rc_high (ff, 1.98 V, 85 C, passives high) and tt_1v62 |
+| signoff/comparator_az.toml | analog | comparator_az | offset_sigma of the mode (offset_az), with DRC, LVS, extraction and its LEF |
+| signoff/channel_az.toml | analog | channel_az | crossing_mid, one mid-scale frame of the whole channel extracted as one cell (mismatch_az), with DRC, LVS, extraction, its LEF and the mode's layout fault |
 
-The first three include their locked limits files, copied from the shared lock.
-The auto-zero mode's limits file, `signoff/tomtick_az.limits.toml`, is the project's own: its rows take the specification's limit wherever the quantity is the same.
+The configurations of the specified channel (tomtick, comparator, reset_switch) include their locked limits files, copied from the shared lock.
+The auto-zero mode's limits files (`signoff/tomtick_az.limits.toml`, `comparator_az.limits.toml` and `channel_az.limits.toml`) are the project's own: their rows take the specification's limit wherever the quantity is the same.
+Each configuration of kind analog lists one block, and tomtick and tomtick_az list the leaf blocks, so a whole-channel bench of tomtick_az simulates each block from its own extraction and the wiring between the blocks only in channel_az.
 
 ## Running it
 

@@ -5,8 +5,9 @@ A low-threshold NMOS resets the integration node `vd`, the photocurrent discharg
 The code is the number of 1 MHz clock cycles that this takes, so a bright pixel gives a small code and a dark one saturates at 255.
 The latch holds each decision and the control powers the comparator down in the cycle after it, so the analog power falls with illumination.
 
-The comparator and the reset switch are drawn in Magic, and every transistor figure below is from their extracted layouts.
-The integration capacitor (a 10 x 10 um MIM), the kit buffers and the photodiode bench model stay schematics.
+The comparator, the reset switch and the integration capacitor (a 10 x 10 um MIM) are drawn in Magic, and every transistor figure of the CI run is from their extracted layouts.
+The kit buffers and the photodiode bench model stay schematics.
+The curves below were made from the CI run at commit 5d22506, before the integration capacitor was drawn.
 
 ## Operation
 
@@ -154,13 +155,16 @@ Each plot names the run that made it in its footnote.
 | `doc/offset_histogram.png` | offset of the 30 samples at each corner, extracted |
 | `doc/response_ss_cold.png` | response on the 2 mV/us ramp at ss_cold, nominal, extracted |
 | `doc/frame_dark.png`, `doc/frame_half.png` | 22 x 22 model frames at ss_cold |
-| `doc/comparator_layout.png`, `doc/reset_switch_layout.png` | the two drawn blocks |
+| `doc/comparator_layout.png`, `doc/reset_switch_layout.png` | the specified mode's drawn comparator and reset switch |
+| `doc/comparator_az_layout.png`, `doc/channel_az_layout.png` | the auto-zero comparator and the arrayable auto-zero channel cell |
 
 The full scale follows the supply through VD0, so at a fixed photocurrent the code rises with vdd (111 codes at 1.62 V to 154 at 1.98 V at the typical mid-scale current, model at tt).
 
 ## Layout and logic
 
-The comparator takes 992.7 um2 and the reset switch 15.4 um2, both clean in DRC and matched in LVS.
+The comparator takes 992.7 um2, the reset switch 15.4 um2 and the integration capacitor 123.3 um2, each clean in DRC and matched in LVS.
+In the auto-zero mode the comparator takes 2830.9 um2 and the channel cell 3639.2 um2 (44.3 by 82.15 um), which tiles a column array at a pitch of 44.3 um with vdd and vss rails on its top and bottom edges and the shared lines nbias, vrst, vref, rst, ref and az straight across it.
+LEF abstracts of both comparators and of the channel cell are written by `make lef`.
 The input pair is ABBA between tail-tied dummies in its own n-well, and the mirror is drawn diode, load, load, diode.
 The control goes through the stock OpenROAD flow on sky130_fd_sc_hd at 1436 um2 of cells and 36 % utilisation, with no routing, antenna or DRC violation, and is timed at the slow and fast Liberty corners with a 5 % derate.
 Its worst setup slack is on the 5 ns bound of the asynchronous `crossing` input, and its worst hold slack is a removal check on `rst_n`.

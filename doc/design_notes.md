@@ -345,7 +345,38 @@ The longer clear_b route delays the latch's release by about 4 %.
 
 ### Systematic offset of the drawn comparator
 
-The extracted comparator trips about 3.3 mV early at tt and 6.0 mV early at ff_hot (offset_az, nominal), where the schematic trips 0.08 mV early.
-With every parasitic capacitor taken out of the extracted netlist it is 0.23 mV, and with only the capacitors of az and az_b onto the bottom plates inp and p2 left in it is 3.0 mV.
-At the fall of az those edges kick both plates while the gates are being sampled (az to inp 1.04 fF and to p2 0.55 fF, az_b to inp 0.98 fF).
-The offset moves every channel alike, so it adds no FPN, and the offset rows are on the sigma.
+The first drawn preamplifier tripped about 3.3 mV early at tt and 6.0 mV early at ff_hot (offset_az, nominal, extracted), where the schematic trips 0.08 mV early at tt and 1.84 mV early at ff_hot.
+With every parasitic capacitor taken out of the extracted netlist it was 0.23 mV at tt, and with only the capacitors of az and az_b onto the bottom plates inp and p2 left in it was 3.0 mV.
+At the fall of az those edges kick both plates while the gates are being sampled (az to inp 1.04 fF and to p2 0.48 fF, az_b to inp 0.98 fF), and the level bias under C1 and C2 added about 1 fF more from vaz, vbn and the replica.
+The level bias, the az inverter and the store switch now sit in the bottom band under the stored gate's capacitor, whose bottom plate is turn, and az and vaz run through the gap between C1 and C2 between vss lines under a vss metal2 cover.
+az couples 0.014 fF to each plate and az_b none, and the offset is -0.34 mV at tt, 4.27 mV at ss_cold and -1.86 mV at ff_hot, as on the schematic (-0.08, 4.19 and -1.84 mV).
+Of the remaining 0.26 mV at tt, held's coupling to g1 and g2 gives 0.22 mV.
+The output branch now sits under C1 and C2, and the preamplifier output runs about 19 um to its pin, so its capacitance went from 2.04 to 4.02 fF and the response at ss_cold from 273 to 291 ns (nominal).
+These offsets move every channel alike and add no FPN, and the offset rows are on the sigma.
+
+| Failure in the second pass | Cause | Fix |
+|---|---|---|
+| poly.9 and rpm.3 | the resistor sat too close to the bottom row's diffusion | resistor raised to leave 0.55 um |
+| nwell.2a | the park pfet's well sat 1.0 um from the replica's well | replica raised 0.3 um |
+| a vss cover did not shield the vaz lines (0.24 fF a line to the nearer plate) | Magic's fringe coupling reaches round a cover | vss metal1 lines beside the lines, near zero |
+| held coupled 0.38 fF to g2 against 0.25 fF to g1, 0.44 mV of offset | a held metal4 run within 8 um of C2's top plate | the run keeps 8 um away |
+| held coupled 0.46 fF to inn, 0.3 mV | the output branch under the plates | vdd metal2 over the load gates and shield lines beside the columns, 0.21 fF |
+
+### Kick at the step, schematic against extracted
+
+At the ref fall the tail follows g2 down and pulls g1 through the pair's gate capacitance, and C1 carries part of that into vd.
+The mismatch_az bench prints the move of vd across the ref fall with the photocurrent's slope taken out, one mid-scale frame without mismatch at each corner.
+The schematic figures were taken with qfs = 250 fC and the extracted ones with 273 fC, which changes the light but not the kick.
+
+| Corner | Schematic | Blocks extracted (tomtick_az) | Channel extracted whole (channel_az) |
+|---|---|---|---|
+| tt | -27.9 mV | -29.4 mV | -29.2 mV |
+| ss_cold | -25.1 mV | -26.4 mV | -26.3 mV |
+| ff_hot | -31.3 mV | -32.4 mV | -32.3 mV |
+| ff_hot_rc_high | -25.0 mV | -26.4 mV | not run |
+| tt_1v62 | -27.9 mV | -28.9 mV | not run |
+
+The drawn blocks add about 1.3 mV to the kick at every corner, and the channel's own wiring changes it by under 0.2 mV.
+The kick is about 5 % of the 0.6 V step, and it is part of the sampled swing of every channel alike; its spread is 0.17 mV sigma at ss_cold (30 samples on the schematic), inside the whole-channel FPN row.
+The extracted gates couple 0.026 fF (g1) and 0.031 fF (g2) to az, and nothing that the extraction reports to ref or rst.
+The difference on an az edge of 1.8 V, over about 900 fF on each gate and k near 0.6, is about 0.02 mV on vd, well under the residual offset's sigma.
