@@ -178,10 +178,11 @@ foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid
   if t_first gt e0 and t_sleep gt t_first
     meas tran t_last when v(x{$channel}.cross)=$&half rise=last to=$&t_sleep
   end
-  * The first and last rise of a single crossing can be measured 0.1 ps apart
-  * in either order, so the order is checked to within 1 ns.
+  * The control acts on the first rise, and cross can chatter for a cycle
+  * after it while the shared ground settles, so the sleep lag is taken from
+  * the first rise. The last rise can be measured 0.1 ps before the first.
   if t_last gt t_first - 1e-9 and t_first gt e0
-    let lag = (t_sleep - t_last) / period
+    let lag = (t_sleep - t_first) / period
     if lag lt 1.9 or lag gt 3.2
       let faults = faults + 1
     end

@@ -91,53 +91,59 @@ The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 u
 
 ### Auto-zero mode
 
-Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 63bd252, which ended `SIGNOFF PASS`.
-The auto-zero comparator, the clamp and the integration capacitor are schematics with estimated wire loads (netlist "schematic"); the reset switch is its extracted layout.
+Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 8ce354c.
+Every block of the mode is drawn, and each row simulates the auto-zero comparator, the clamp, the reset switch and the integration capacitor from their own extracted layouts (netlist "extracted"); the wiring between the blocks is in the channel_az configuration's row below.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| offset_sigma | at most 4 mV | 0.311 mV (0.207 to 0.311 over the corners) | worst at tt, 30 samples at tt, ss_cold, ff_hot | schematic | offset_az |
-| offset_sigma_stretch | at most 0.5 mV (stretch) | 0.311 mV | worst at tt | schematic | offset_az |
-| latch_held_before_step | at most 0.1 V | 1.9 uV, worst of 30 samples | tt | schematic | offset_az |
-| latch_quiet_after_step | at most 0.1 V | 13.4 uV, worst of 90 samples | ss_cold | schematic | offset_az |
-| response_time | at most 400 ns | 206.1 ns, worst of 30 samples | ss_cold | schematic | response_az |
-| autozero_settling | at most 0.1 mV | 0.002 mV | ss_cold | schematic | settle_az |
-| autozero_ringing | 0 reversals | 0 | ss_cold | schematic | settle_az |
-| tail_headroom | at least 0 V | 0.096 V | tt_1v62 (0.117 V at ss_cold) | schematic | settle_az |
-| pair_current_autozero | at most 10 % | 1.75 % | tt_1v62 | schematic | settle_az |
-| gate_drift | at most 0.2 mV | 0.0146 mV over 255 us | ff_hot | schematic | settle_az |
-| gate_level_at_trip | at least 0 V | 0.467 V | ff_hot_rc_high | schematic | offset_az |
-| pair_vsd_at_trip | at least 0.1 V | 0.797 V | ff_hot_rc_high | schematic | offset_az |
-| integration_swing | at least 0.45 V | 0.605 V | ss_cold | schematic | frames_az |
-| codes_monotonic | at least 1 code | smallest code step 24 codes | ff_hot | schematic | frames_az |
-| conversion_cycles | at most 256 | 255 | every corner | schematic | frames_az |
-| code_mid | 64 to 192 | 113 to 148 | ff_hot, ss_cold | schematic | frames_az |
-| code_dark | 255 | 255 | every corner | schematic | frames_az |
-| code_bright | at most 4 | 3 | every corner | schematic | frames_az |
-| full_scale_supply | at most 3 % | 1.05 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | schematic | supply_az |
-| analog_power | at most 10 uW | 4.72 uW | tt | schematic | power_az |
-| powerdown_current | at most 100 nA | 1.24 nA | ff_hot | schematic | powerdown_az |
-| droop | at most 0.5 LSB | 0.14 LSB (specified mode 4.32 LSB) | tt | schematic | array |
-| array_ground_swing | at least 30 mV | 64.7 mV (auto-zero mode 82.0 mV) | tt | schematic | array |
+| offset_sigma | at most 4 mV | 0.680 mV (0.231 to 0.680 over the corners) | worst at tt, 30 samples at tt, ss_cold, ff_hot | extracted | offset_az |
+| offset_sigma_stretch | at most 0.5 mV (stretch) | 0.680 mV, missed | worst at tt | extracted | offset_az |
+| latch_held_before_step | at most 0.1 V | 2.9 uV, worst of 30 samples | tt | extracted | offset_az |
+| latch_quiet_after_step | at most 0.1 V | 13.3 uV, worst of 90 samples | ss_cold | extracted | offset_az |
+| response_time | at most 400 ns | 319.3 ns, worst of 30 samples | ss_cold | extracted | response_az |
+| autozero_settling | at most 0.1 mV | 0.037 mV | ss_cold | extracted | settle_az |
+| autozero_ringing | 0 reversals | 0 | ss_cold | extracted | settle_az |
+| tail_headroom | at least 0 V | 0.114 V | tt_1v62 (0.135 V at ss_cold) | extracted | settle_az |
+| pair_current_autozero | at most 10 % | 1.51 % | tt_1v62 | extracted | settle_az |
+| gate_drift | at most 0.2 mV | 0.0066 mV over 255 us | ff_hot | extracted | settle_az |
+| gate_level_at_trip | at least 0 V | 0.460 V | ff_hot_rc_high | extracted | offset_az |
+| pair_vsd_at_trip | at least 0.1 V | 0.778 V | ff_hot_rc_high | extracted | offset_az |
+| integration_swing | at least 0.45 V | 0.605 V | ss_cold | extracted | frames_az |
+| codes_monotonic | at least 1 code | smallest code step 24 codes | ff_hot | extracted | frames_az |
+| conversion_cycles | at most 256 | 255 | every corner | extracted | frames_az |
+| code_mid | 64 to 192 | 114 to 146 | ff_hot, ss_cold | extracted | frames_az |
+| code_dark | 255 | 255 | every corner | extracted | frames_az |
+| code_bright | at most 4 | 3 | every corner | extracted | frames_az |
+| fpn_channel | at most 0.5 % | 0.0325 %, sigma of 30 samples | ss_cold | extracted | mismatch_az |
+| fpn_channel_stretch | at most 0.02 % (stretch) | 0.0325 %, missed | ss_cold | extracted | mismatch_az |
+| full_scale_supply | at most 3 % | 1.07 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | extracted | supply_az |
+| analog_power | at most 10 uW | 4.72 uW | tt | extracted | power_az |
+| powerdown_current | at most 100 nA | 1.93 nA | ff_hot | extracted | powerdown_az |
+| droop | at most 0.5 LSB | DROOP_AZ LSB (specified mode DROOP_SPEC LSB) | tt | extracted | array |
+| array_ground_swing | at least 30 mV | SWING_SPEC mV (auto-zero mode SWING_AZ mV) | tt | extracted | array |
 
-The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 128, 32 and 4 and two brighter ones of 20 and 100 times code 4, are 255, 194, 130, 34, 6, 3 and 3 at tt, 255, 221, 148, 39, 7, 3 and 3 at ss_cold, 255, 167, 113, 30, 6, 3 and 3 at ff_hot, 255, 213, 144, 38, 7, 3 and 3 at ff_hot_rc_high, and 255, 195, 131, 34, 6, 3 and 3 at tt_1v62.
-The mode meets codes_monotonic at ff_hot_rc_high, the crossing where the specified mode misses it (smallest step 31 codes).
+The drawn blocks' own configurations in the same CI run ended `SIGNOFF PASS`.
+comparator_az (offset_az on the block alone) gives the offset figures above, and channel_az simulates the whole channel extracted as one cell, wiring between its blocks included, in one mid-scale frame of mismatch_az without mismatch: crossing_mid is 130.5 clock periods at tt, 147.1 at ss_cold and 114.5 at ff_hot, against 64 to 192.
+The comparator_az cell takes 2830.9 um2 (40.5 by 69.9 um), and the channel cell 3639.2 um2 at a pitch of 44.3 um (82.15 um high).
+In the extracted comparator g1 carries 48.9 fF and g2 47.8 fF of wiring beside their capacitors, and the preamplifier output 4.7 fF.
+The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 128, 32 and 4 and two brighter ones of 20 and 100 times code 4, are 255, 193, 130, 34, 6, 3 and 3 at tt, 255, 218, 146, 38, 7, 3 and 3 at ss_cold, 255, 169, 114, 30, 6, 3 and 3 at ff_hot, 255, 212, 142, 37, 7, 3 and 3 at ff_hot_rc_high, and 255, 195, 131, 34, 6, 3 and 3 at tt_1v62.
+The mode's full-scale charge, from a frames_az run at tt on the extracted blocks, is 273 fC, against 250 fC on the schematic, and the mode's benches use it.
+The mode meets codes_monotonic at ff_hot_rc_high, the crossing where the specified mode misses it.
 The smallest code is 3, because the control ignores crossings until the step.
-The eight-channel array at four corners is recorded in `doc/array.md`: the auto-zero droop is 0.19 to 0.40 LSB, worst at ss_cold, and the specified mode's 4.8 to 7.6 LSB.
+The eight-channel array at four corners is recorded in `doc/array.md` from runs on the schematic blocks, and was not rerun on the drawn ones.
 
 The two modes side by side, each from the run named:
 
 | Figure | Specified mode | Auto-zero mode |
 |---|---|---|
-| Offset sigma, worst corner | 2.32 mV (offset, extracted, ff_hot) | 0.311 mV (offset_az, schematic, tt) |
-| FPN estimate, 0.5 sigma / VDR at half scale | 0.144 % (2.32 mV over 0.805 V at ss_cold) | 0.026 % (0.311 mV over 0.605 V at ss_cold) |
-| FPN of the comparator from the model | 0.130 % (model, ss_cold, 60 samples) | no model yet |
-| Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 111 to 155, 33 % of their mean (frames, extracted, run outside CI with `signoff sim signoff/tomtick.toml frames --corner tt --samples 0 --at vdd=1.62,1.98`) | 131 to 129, 1.05 % of the mean crossing time (supply_az) |
-| Droop, three channels a mode, tt | 4.32 LSB (array) | 0.14 LSB (array) |
-| Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, schematic) |
-| Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.24 nA (powerdown_az, schematic) |
+| Offset sigma, worst corner | 2.32 mV (offset, extracted, ff_hot) | 0.680 mV (offset_az, extracted, tt) |
+| FPN at half scale | 0.130 %, comparator alone (model, ss_cold, 60 samples) | 0.0325 %, whole channel (mismatch_az, extracted, ss_cold, 30 samples) |
+| Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 111 to 155, 33 % of their mean (frames, extracted, run outside CI at 63bd252 with `signoff sim signoff/tomtick.toml frames --corner tt --samples 0 --at vdd=1.62,1.98`) | 131 to 129, 1.07 % of the mean crossing time (supply_az, extracted) |
+| Droop, three channels a mode, tt | DROOP_SPEC LSB (array, extracted) | DROOP_AZ LSB (array, extracted) |
+| Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, extracted) |
+| Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
 
-The five planted faults, four of the specified mode and one of the auto-zero mode, are all caught:
+The six planted faults, four of the specified mode and two of the auto-zero mode, are:
 
 | Fault | Caught by |
 |---|---|
@@ -145,7 +151,8 @@ The five planted faults, four of the specified mode and one of the auto-zero mod
 | the gain-stage load biased from ibias instead of vbp | powerdown_current |
 | the input pair drawn and netlisted at minimum size | fpn_comparator |
 | a counter that wraps instead of saturating | logic_bench |
-| a latch in comparator_az cleared by rst alone, not by ref | latch_held_before_step of tomtick_az |
+| the bias sink's gate drawn to the vrst line in the channel layout | LVS of channel_az |
+| a latch in comparator_az cleared by rst alone, not by ref | not caught now: the slip is in the schematic only, and the extracted comparator that latch_held_before_step simulates does not carry it (on the pending list) |
 
 `doc/datasheet.md` gives the channel's ports, timing and figures with its curves.
 Two records are kept outside CI, in `doc/crossings.md`.
@@ -171,6 +178,7 @@ Runs in CI count each corner and mismatch sample that the configuration's rows a
 | response_az | tomtick_az | response_time | 30 (ss_cold) | 9.1 s |
 | settle_az | tomtick_az | autozero_settling, autozero_ringing, tail_headroom, pair_current_autozero, gate_drift | 3 (ss_cold, tt_1v62, ff_hot) | 7.6 s |
 | frames_az | tomtick_az | integration_swing, codes_monotonic, conversion_cycles, code_mid, code_dark, code_bright | 5 (every corner of the mode) | 91 s |
+| mismatch_az | tomtick_az, channel_az | fpn_channel, fpn_channel_stretch (tomtick_az); crossing_mid (channel_az) | 30 (samples at ss_cold) in tomtick_az, 3 (tt, ss_cold, ff_hot) in channel_az | 13 s (schematic blocks) |
 | supply_az | tomtick_az | full_scale_supply | 1 (tt, two supplies in one deck) | 83 s |
 | power_az | tomtick_az | analog_power | 1 (tt) | 28 s |
 | powerdown_az | tomtick_az | powerdown_current | 1 (ff_hot) | 7.5 s |
@@ -178,6 +186,7 @@ Runs in CI count each corner and mismatch sample that the configuration's rows a
 | array8 | benches/array8.toml, outside CI | none; its figures are in the column array record | 4 with `make array8` | see the record |
 
 The model, agreement, logic and flow benches of the tomtick configuration are commands, not decks, and were not timed by themselves.
+The CPU figures of the auto-zero benches were taken on the schematic blocks and were not measured again on the drawn ones.
 
 ## Configurations
 

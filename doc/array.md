@@ -10,7 +10,8 @@ Both put a mid-scale channel and its neighbours of each mode on one ground retur
 
 ## Runs
 
-The three-channel bench's figures are in the README's results table, from the CI run named there.
+The three-channel bench's figures are in the README's results table, from the CI run named there; since the auto-zero blocks were drawn it simulates the extracted comparator, clamp, reset switch and integration capacitor.
+The eight-channel runs below were made on the schematic auto-zero blocks and were not repeated on the drawn ones.
 
 The eight-channel bench (`benches/array8.spice`, configuration `benches/array8.toml`) was run once with `make array8 ARRAY8_JOBS=4` at the four corners, on the schematic auto-zero blocks and the extracted reset switch and specified comparator.
 Each run holds 32 channels with their controls; the four runs took 28 minutes on four cores (88 CPU minutes), the ff_hot_rc_high run the longest.

@@ -278,7 +278,7 @@ The short array bench puts three channels of each mode on one ground return, wit
 The first version, with every control loading the same library, crashed ngspice when two d_cosim instances shared an irreversible place, and after that fix all the controls of one run followed the first, because the Verilator shim keeps one output history for every instance that loads the same library.
 Each control now has its own place and its own copy of the library, made by the deck before the transient.
 XSPICE cuts trtol to 1 when A devices are present, which doubled the run; the deck sets xtrtol back to 7, and the droop moved by 0.03 LSB between the two settings.
-At time zero az is low, so the two gates of each auto-zero pair start at one level; the deck sets them apart with .ic, and the flush overwrites both. The operating point still fails gmin and source stepping in every run of the array benches and is found by ngspice's transient fallback, which signoff notes; the sequence checks of the deck (every reset gate, az and ref on its edge, every lit channel asleep after its crossing, no dark neighbour deciding) passed in every run.
+At time zero az is low, so the two gates of each auto-zero pair start at one level. The decks first set them apart with .ic, but the extracted comparator names its inner nets otherwise and an .ic on a missing node voids the run, so the .ic is gone and the flush sets both gates. The operating point fails gmin and source stepping in every run of the array benches and is found by ngspice's transient fallback, which signoff notes; the sequence checks of the deck (every reset gate, az and ref on its edge, every lit channel asleep after its crossing, no dark neighbour deciding) passed in every run.
 In the bench at tt (`signoff sim signoff/tomtick_az.toml array --corner tt --samples 0`, schematic) the shared ground moves by 64.7 mV in the specified mode and 82.0 mV in the auto-zero mode between all awake and all asleep, and the mid-scale crossing moves by 4.32 LSB in the specified mode and 0.14 LSB in the auto-zero mode between neighbours dark and bright.
 
 ### Settling figures read without their unit
@@ -380,3 +380,8 @@ The drawn blocks add about 1.3 mV to the kick at every corner, and the channel's
 The kick is about 5 % of the 0.6 V step, and it is part of the sampled swing of every channel alike; its spread is 0.17 mV sigma at ss_cold (30 samples on the schematic), inside the whole-channel FPN row.
 The extracted gates couple 0.026 fF (g1) and 0.031 fF (g2) to az, and nothing that the extraction reports to ref or rst.
 The difference on an az edge of 1.8 V, over about 900 fF on each gate and k near 0.6, is about 0.02 mV on vd, well under the residual offset's sigma.
+
+### Array sequence check on the extracted blocks
+
+The first CI run on the drawn blocks voided the array bench: its sequence check counted a fault because one channel's last rise of cross was measured 0.1 ps before its first, the same single crossing interpolated two ways.
+The order of the first and last rise is now checked to within 1 ns.
