@@ -119,9 +119,10 @@ Every block of the mode is drawn, and each row simulates the auto-zero comparato
 | full_scale_supply | at most 3 % | 1.07 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | extracted | supply_az |
 | analog_power | at most 10 uW | 4.72 uW | tt | extracted | power_az |
 | powerdown_current | at most 100 nA | 1.93 nA | ff_hot | extracted | powerdown_az |
-| droop | at most 0.5 LSB | DROOP_AZ LSB (specified mode DROOP_SPEC LSB) | tt | extracted | array |
-| array_ground_swing | at least 30 mV | SWING_SPEC mV (auto-zero mode SWING_AZ mV) | tt | extracted | array |
+| droop | at most 0.5 LSB | 0.0001 LSB (specified mode 4.82 LSB) | tt | extracted, run below | array |
+| array_ground_swing | at least 30 mV | 64.6 mV (auto-zero mode 81.2 mV) | tt | extracted, run below | array |
 
+The two array rows are from `signoff sim signoff/tomtick_az.toml array --corner tt --samples 0` on the same clean clone with the array deck of commit b1c175c, because the CI run voided that bench (see Running it).
 The drawn blocks' own configurations in the same CI run ended `SIGNOFF PASS`.
 comparator_az (offset_az on the block alone) gives the offset figures above, and channel_az simulates the whole channel extracted as one cell, wiring between its blocks included, in one mid-scale frame of mismatch_az without mismatch: crossing_mid is 130.5 clock periods at tt, 147.1 at ss_cold and 114.5 at ff_hot, against 64 to 192.
 The comparator_az cell takes 2830.9 um2 (40.5 by 69.9 um), and the channel cell 3639.2 um2 at a pitch of 44.3 um (82.15 um high).
@@ -139,7 +140,7 @@ The two modes side by side, each from the run named:
 | Offset sigma, worst corner | 2.32 mV (offset, extracted, ff_hot) | 0.680 mV (offset_az, extracted, tt) |
 | FPN at half scale | 0.130 %, comparator alone (model, ss_cold, 60 samples) | 0.0325 %, whole channel (mismatch_az, extracted, ss_cold, 30 samples) |
 | Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 111 to 155, 33 % of their mean (frames, extracted, run outside CI at 63bd252 with `signoff sim signoff/tomtick.toml frames --corner tt --samples 0 --at vdd=1.62,1.98`) | 131 to 129, 1.07 % of the mean crossing time (supply_az, extracted) |
-| Droop, three channels a mode, tt | DROOP_SPEC LSB (array, extracted) | DROOP_AZ LSB (array, extracted) |
+| Droop, three channels a mode, tt | 4.82 LSB (array, extracted) | 0.0001 LSB (array, extracted) |
 | Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, extracted) |
 | Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
 
@@ -225,7 +226,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last run on a clean clone, at commit 63bd252, took 738 s on 8 cores; the tomtick configuration's rows took 196 s and its planted faults 227 s, and the tomtick_az configuration's rows 242 s and its planted fault 6 s.
+Its last whole run on a clean clone with an empty HOME, at commit 8ce354c, took 1184 s on 8 cores (the one before it, at bb707df, 1504 s); every configuration but tomtick_az ended `SIGNOFF PASS`, and tomtick_az failed only on the array bench, whose sequence check counted a channel that sleeps on its first crossing while cross chatters after it. The check now takes the sleep lag from the first crossing (commit b1c175c), and that bench alone was rerun on the same clone; the whole CI was not run again after it.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
