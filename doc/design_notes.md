@@ -383,5 +383,7 @@ The difference on an az edge of 1.8 V, over about 900 fF on each gate and k near
 
 ### Array sequence check on the extracted blocks
 
-The first CI run on the drawn blocks voided the array bench: its sequence check counted a fault because one channel's last rise of cross was measured 0.1 ps before its first, the same single crossing interpolated two ways.
-The order of the first and last rise is now checked to within 1 ns.
+The first two CI runs on the drawn blocks voided the array bench, because its sequence check wanted every lit channel asleep 1.9 to 3.2 cycles after its last rise of cross.
+On the extracted blocks the specified channel's cross chatters for 1.16 us after its first rise while the shared ground settles (chatter_spec_us), so its last rise came 1.87 cycles before it slept.
+The control acts on the first rise, so the lag is now taken from it, and the chatter is still printed.
+The first try at a fix read the fault as the first and last rise of one crossing measured 0.1 ps apart in the wrong order, which was not the cause; the 1 ns allowance for that order stays.
