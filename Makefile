@@ -114,6 +114,16 @@ datasheet: build layout venv
 budget: venv
 	$(PYTHON) model/budget.py
 
+# Full arrays of both modes from the ground and current figures of the last
+# signoff run of signoff/tomtick_az.toml, as PNGs in build/arrays
+AZ_RUN := $(BUILD)/signoff/tomtick_az/spec
+
+.PHONY: arrays
+
+arrays: venv
+	$(PYTHON) model/arrays.py --params $(sort $(wildcard $(AZ_RUN)/terms/*/ground_*.json)) \
+		--pictures $(BUILD)/arrays
+
 clean:
 	rm -rf $(BUILD)
 
@@ -139,13 +149,18 @@ offset-long: layout venv
 		-j $(CROSSINGS_JOBS) $(CROSSINGS_FLAGS) --out $(BUILD)/crossings/offset_long
 	$(PYTHON) model/offset_stats.py $(BUILD)/crossings/offset_long
 
-# Eight-channel column array of each mode at four corners, outside CI
+# Eight-channel column array of each mode at four corners, outside CI, and the
+# model's column beside it from the ground terms of the same corners
 # doc/array.md keeps the figures of the last run.
 ARRAY8_CORNERS ?= tt,ss_cold,ff_hot,ff_hot_rc_high
 ARRAY8_JOBS    ?= 2
 
 .PHONY: array8
 
-array8: build layout
+array8: build layout venv
 	signoff sim benches/array8.toml array8 --corner $(ARRAY8_CORNERS) \
 		--samples 0 -j $(ARRAY8_JOBS) --out $(BUILD)/array8
+	signoff sim signoff/tomtick_az.toml terms --corner $(ARRAY8_CORNERS) \
+		--samples 0 -j $(ARRAY8_JOBS) --out $(BUILD)/array8_terms
+	$(PYTHON) model/array8.py --run $(BUILD)/array8/spec/array8 \
+		--params $(BUILD)/array8_terms/spec/terms/*/ground_*.json

@@ -167,11 +167,10 @@ class Pixel:
     cd_scale: float = 1.0
 
 
-def crossing_time(pixel, photocurrent):
-    """Time from the gate's opening to the comparator's full-level output."""
-    top = pixel.reset.level(photocurrent)
-    if top <= pixel.threshold:
-        raise PixelError(f"VD0 = {top:.4f} V starts at or below the threshold {pixel.threshold:.4f} V")
+def fall_time(pixel, top, bottom, photocurrent):
+    """Time for vd to fall from top to bottom, with the node's own CD and dark current."""
+    if bottom >= top:
+        return 0.0
 
     def seconds_per_volt(voltage):
         current = photocurrent + pixel.dark_offset + pixel.node.dark_current(voltage)
@@ -179,9 +178,29 @@ def crossing_time(pixel, photocurrent):
             raise PixelError(f"the node's current at {voltage:.3f} V is {current} A, so vd never falls there")
         return pixel.cd_scale * pixel.node.cd(voltage) / current
 
-    inside = [level for level in pixel.node.levels if pixel.threshold < level < top] or None
-    fall, _ = quad(seconds_per_volt, pixel.threshold, top, points=inside, limit=200)
-    return fall + pixel.delay
+    inside = [level for level in pixel.node.levels if bottom < level < top] or None
+    fall, _ = quad(seconds_per_volt, bottom, top, points=inside, limit=200)
+    return fall
+
+
+def level_after(pixel, top, seconds, photocurrent):
+    """vd after falling from top for seconds, found on the fall time."""
+    if seconds <= 0:
+        return top
+    lowest = min(pixel.node.levels[0], pixel.node.leakage_levels[0]) - 2.0
+    if fall_time(pixel, top, lowest, photocurrent) <= seconds:
+        return lowest
+    return brentq(lambda level: fall_time(pixel, top, level, photocurrent) - seconds, lowest, top, xtol=1e-9)
+
+
+def crossing_time(pixel, photocurrent):
+    """Time from the gate's opening to the comparator's full-level output."""
+    if isinstance(pixel, AutoZeroPixel):
+        return auto_zero_crossing_time(pixel, photocurrent)
+    top = pixel.reset.level(photocurrent)
+    if top <= pixel.threshold:
+        raise PixelError(f"VD0 = {top:.4f} V starts at or below the threshold {pixel.threshold:.4f} V")
+    return fall_time(pixel, top, pixel.threshold, photocurrent) + pixel.delay
 
 
 def continuous_code(pixel, photocurrent):
@@ -190,7 +209,8 @@ def continuous_code(pixel, photocurrent):
 
 
 def code(pixel, photocurrent):
-    return counting_law(pixel.fclk * crossing_time(pixel, photocurrent))
+    return counting_law(pixel.fclk * crossing_time(pixel, photocurrent),
+                        az_mode=isinstance(pixel, AutoZeroPixel))
 
 
 def photocurrent_for(pixel, target):
@@ -221,14 +241,87 @@ def with_values(pixel, **values):
     return replace(pixel, **values)
 
 
+# Auto-zero pixel
+
+@dataclass(frozen=True)
+class AutoZeroPixel:
+    """The auto-zero mode's pixel at one corner, on the same reset and node.
+
+    vd is sampled sample_time after the gate's fall, where the gates store
+    it, and ref falls step_time after the gate's fall. p2 then steps by
+    vstep (vref less the channel's ground at the step), g2 falls by k2 vstep,
+    and the comparator trips once vd has fallen by
+
+        drop = vstep k2 / k1 + offset + gate_kick
+
+    from its sampled level. At the step the tail pulls g1 down, by gate_kick
+    referred to vd, and C1 carries kick into vd, which is a charge the
+    photocurrent need not remove. The
+    gates drift apart at drift (V/s, referred to vd), which acts as vd falling
+    that much faster. Until the step the anti-eclipse clamp holds vd at clamp
+    or above.
+    """
+
+    reset: SoftReset
+    node: Node
+    fclk: float
+    coupling_ratio: float
+    vstep: float
+    offset: float
+    gate_kick: float
+    kick: float
+    drift: float
+    delay: float
+    clamp: float
+    sample_time: float
+    step_time: float
+    dark_offset: float = 0.0
+    cd_scale: float = 1.0
+
+    @property
+    def drop(self):
+        return self.vstep * self.coupling_ratio + self.offset + self.gate_kick
+
+
+def auto_zero_crossing_time(pixel, photocurrent):
+    if pixel.vstep <= 0 or pixel.coupling_ratio <= 0:
+        raise PixelError(f"a step of {pixel.vstep:.4f} V through a coupling ratio of {pixel.coupling_ratio:.4f} "
+                         "never brings the comparator to trip")
+    if pixel.drop <= 0:
+        raise PixelError(f"the trip lies {-pixel.drop * 1e3:.2f} mV above the sampled level, so it trips at the step")
+    if not 0 <= pixel.sample_time <= pixel.step_time:
+        raise PixelError("the sample must come after the gate's fall and before the step")
+
+    top = pixel.reset.level(photocurrent)
+    sampled = max(level_after(pixel, top, pixel.sample_time, photocurrent), pixel.clamp)
+    at_step = max(level_after(pixel, top, pixel.step_time, photocurrent), pixel.clamp)
+    trip = sampled - pixel.drop
+
+    # After the step vd falls from at_step + kick. The drift moves the trip
+    # level with time, so the fall is found twice.
+    start = at_step + pixel.kick
+    seconds = 0.0
+    for _ in range(3):
+        level = trip - pixel.drift * seconds
+        seconds = fall_time(pixel, start, level, photocurrent)
+    return pixel.step_time + seconds + pixel.delay
+
+
 # Stored pixels
 
+AUTO_ZERO_FIELDS = ("fclk", "coupling_ratio", "vstep", "offset", "gate_kick", "kick", "drift", "delay", "clamp",
+                    "sample_time", "step_time", "dark_offset", "cd_scale")
+SPECIFIED_FIELDS = ("threshold", "delay", "fclk", "dark_offset", "cd_scale")
+
+
 def pixel_to_dict(pixel):
+    auto_zero = isinstance(pixel, AutoZeroPixel)
     return {
+        "law": "auto_zero" if auto_zero else "specified",
         "reset": {name: float(getattr(pixel.reset, name)) for name in ("end_dark", "slope", "knee", "feedthrough")},
         "node": {name: [float(value) for value in getattr(pixel.node, name)]
                  for name in ("levels", "capacitance", "leakage_levels", "leakage")},
-        **{name: float(getattr(pixel, name)) for name in ("threshold", "delay", "fclk", "dark_offset", "cd_scale")},
+        **{name: float(getattr(pixel, name)) for name in (AUTO_ZERO_FIELDS if auto_zero else SPECIFIED_FIELDS)},
     }
 
 
@@ -251,12 +344,16 @@ def pixel_from_dict(data, where="pixel"):
 
     if not isinstance(data, dict):
         raise PixelError(f"{where}: not a table")
+    law = data.get("law", "specified")
+    if law not in ("specified", "auto_zero"):
+        raise PixelError(f"{where}: unknown law {law!r}")
+    kind, fields = (AutoZeroPixel, AUTO_ZERO_FIELDS) if law == "auto_zero" else (Pixel, SPECIFIED_FIELDS)
     reset = data.get("reset")
     node = data.get("node")
-    return Pixel(
+    return kind(
         reset=SoftReset(**{name: number(reset, name, f"{where}.reset")
                            for name in ("end_dark", "slope", "knee", "feedthrough")}),
         node=Node(**{name: numbers(node, name, f"{where}.node")
                      for name in ("levels", "capacitance", "leakage_levels", "leakage")}),
-        **{name: number(data, name, where) for name in ("threshold", "delay", "fclk", "dark_offset", "cd_scale")},
+        **{name: number(data, name, where) for name in fields},
     )

@@ -150,3 +150,133 @@ def test_comparator_frame_follows_the_threshold_sigma():
     continuous, held = frames.render(pixels, current)
     expected = 100 * 1e-3 * 250e-15 / current * 1e6 / 256
     assert frames.fpn_pct(continuous) == pytest.approx(expected, rel=0.15)
+
+
+# Auto-zero block runs
+
+SLOPE = 0.6 * 1e6 / 128
+
+
+def auto_zero_figures(drop=0.6, delay=200e-9, ratio_input=0.6, ratio_reference=0.63, drift=0.0):
+    figures = {"end_dark_v": 1.3, "open_dark_v": 1.295, "end_low_v": 1.28, "end_high_v": 1.2,
+               "sampled_dark_v": 1.293, "kick_v": -0.029, "clamp_v": 0.7,
+               "node_high_a": -1e-15, "dark_high_a": -1e-16, "node_low_a": -5e-16, "dark_low_a": -5e-17,
+               "slope_v_per_s": SLOPE, "coupling_input": ratio_input, "coupling_reference": ratio_reference,
+               "gate_kick_v": -0.023, "gate_drift_v_per_s": drift}
+    for index in range(blocks.RAMP_LEVELS):
+        figures[f"ramp_level_{index}"] = 1.25 - 0.08 * index
+        figures[f"ramp_time_{index}"] = 10.3e-6 + index * 0.08 * 480e-15 / blocks.RAMP_CURRENT
+    for name, slope, seconds in (("", SLOPE, 128e-6), ("_fast", 2 * SLOPE, 64e-6)):
+        figures[f"sampled{name}_v"] = 1.29
+        figures[f"trip{name}_v"] = 1.29 - drop - slope * delay
+        figures[f"trip_seconds{name}"] = seconds
+    return figures
+
+
+def test_trip_and_delay_are_parted():
+    drop, delay = blocks.trip_and_delay(auto_zero_figures(), 0.0)
+    assert drop == pytest.approx(0.6, abs=1e-9)
+    assert delay == pytest.approx(200e-9, rel=1e-6)
+
+
+def test_swapped_trips_fail():
+    figures = auto_zero_figures()
+    figures["trip_v"], figures["trip_fast_v"] = figures["trip_fast_v"], figures["trip_v"]
+    with pytest.raises(BlockRunError, match="delay"):
+        blocks.trip_and_delay(figures, 0.0)
+
+
+def test_auto_zero_pixel_from_figures():
+    subject = blocks.auto_zero_pixel(auto_zero_figures())
+    # k2 / k1 = 1.05, and the gate kick of 23 mV on g1 is 38.3 mV on vd.
+    assert subject.coupling_ratio == pytest.approx(1.05, rel=1e-9)
+    assert subject.gate_kick == pytest.approx(-0.023 / 0.6, rel=1e-9)
+    assert subject.drop == pytest.approx(0.6, abs=1e-9)
+    assert subject.offset == pytest.approx(0.6 - 0.63 + 0.023 / 0.6, abs=1e-9)
+    assert subject.node.cd(1.0) == pytest.approx(480e-15, rel=1e-6)
+    # A doubled C1 shows as a doubled k1 and half the ratio.
+    doubled = blocks.auto_zero_pixel(auto_zero_figures(ratio_input=0.3))
+    assert doubled.coupling_ratio == pytest.approx(2 * subject.coupling_ratio, rel=1e-9)
+
+
+def test_drift_is_taken_out_of_the_trips():
+    # A drift of g1 - g2 of 6 V/s on g1 is 10 V/s on vd, which the trips
+    # carry as drift times their time after the step.
+    figures = auto_zero_figures(drift=6.0)
+    figures["trip_v"] -= 10.0 * 128e-6
+    figures["trip_fast_v"] -= 10.0 * 64e-6
+    subject = blocks.auto_zero_pixel(figures)
+    assert subject.drift == pytest.approx(10.0, rel=1e-9)
+    assert subject.drop == pytest.approx(0.6, abs=1e-9)
+    assert subject.delay == pytest.approx(200e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, value", [("coupling_input", 1.4), ("coupling_reference", -0.6)])
+def test_garbled_couplings_fail(name, value):
+    figures = auto_zero_figures()
+    figures[name] = value
+    with pytest.raises(BlockRunError, match="between 0 and 1"):
+        blocks.auto_zero_pixel(figures)
+
+
+def test_missing_auto_zero_figure_fails():
+    figures = auto_zero_figures()
+    del figures["kick_v"]
+    with pytest.raises(KeyError):
+        blocks.auto_zero_pixel(figures)
+
+
+def test_flat_extraction_names_the_preamplifier():
+    assert blocks.preamp_prefix(ROOT / "cells" / "comparator_az.spice") == "xpre."
+
+
+def test_extracted_preamplifier_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt comparator_az vdd vss inp\nX0 xpre_g1 xpre_tail vdd vdd pfet\n.ends\n")
+    assert blocks.preamp_prefix(netlist) == "xpre_"
+
+
+# Model against the whole channel, over the same samples
+
+def test_fpn_agreement_of_a_known_spread():
+    import fpn_agreement_az
+    from test_pixel import flat_auto_zero
+    nominal = flat_auto_zero()
+    pixels = [flat_auto_zero(offset=offset) for offset in (-2e-3, 0.0, 2e-3)]
+    model = [pixel.crossing_time(subject, 2e-9) * 1e6 for subject in pixels]
+    # The same crossings give 0 %, and twice their spread 100 %.
+    same = fpn_agreement_az.compare(nominal, pixels, model, 2e-9)
+    assert same["fpn_agreement_pct"] == pytest.approx(0.0, abs=1e-6)
+    # 2 mV of offset is 0.25 cycles at 125 us/V.
+    assert same["model_fpn_pct"] == pytest.approx(100 * 0.25 / 256, rel=1e-3)
+    spread = [2 * value - model[1] for value in model]
+    assert fpn_agreement_az.compare(nominal, pixels, spread, 2e-9)["fpn_agreement_pct"] == pytest.approx(50, rel=1e-3)
+
+
+@pytest.mark.parametrize("crossings", [[10.0, 10.5, 12.0], [12.0, 10.5, 10.0]])
+def test_fpn_agreement_worst_in_either_order(crossings):
+    import fpn_agreement_az
+    from test_pixel import flat_auto_zero
+    pixels = [flat_auto_zero()] * 3
+    result = fpn_agreement_az.compare(flat_auto_zero(), pixels, crossings, 2e-9)
+    # The model's three crossings are equal, so the worst is the channel's
+    # furthest from its mean of 10.833.
+    assert result["largest_difference_cycles"] == pytest.approx(12.0 - 32.5 / 3, rel=1e-6)
+
+
+def test_flat_channel_spread_fails():
+    import fpn_agreement_az
+    from test_pixel import flat_auto_zero
+    with pytest.raises(pixel.PixelError, match="do not spread"):
+        fpn_agreement_az.compare(flat_auto_zero(), [flat_auto_zero()] * 2, [10.0, 10.0], 2e-9)
+
+
+def test_sample_header_sets_seed_and_mismatch(tmp_path):
+    import fpn_agreement_az
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = fpn_agreement_az.sample_header(header, tmp_path, 7).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text
+    header.write_text(".param MC_MM_SWITCH=0\n.temp 27\n")
+    with pytest.raises(BlockRunError, match="seed"):
+        fpn_agreement_az.sample_header(header, tmp_path, 7)

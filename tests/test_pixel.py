@@ -161,3 +161,85 @@ def test_garbled_pixel_fails(damage):
     damage(data)
     with pytest.raises(PixelError):
         pixel.pixel_from_dict(data)
+
+
+# Auto-zero pixel
+
+def flat_auto_zero(cd=250e-15, ratio=1.0, vstep=0.6, offset=0.0, gate_kick=0.0, kick=0.0, drift=0.0,
+                   delay=0.0, clamp=0.0):
+    reset = SoftReset(end_dark=1.0, slope=0.0, knee=1e-9, feedthrough=0.0)
+    return pixel.AutoZeroPixel(reset=reset, node=flat_node(cd), fclk=FCLK, coupling_ratio=ratio, vstep=vstep,
+                               offset=offset, gate_kick=gate_kick, kick=kick, drift=drift, delay=delay,
+                               clamp=clamp, sample_time=0.5e-6, step_time=1e-6)
+
+
+def test_auto_zero_known_code():
+    # Sampled at 0.996 V, trips at 0.396 V, and falls 0.596 V from the step
+    # at 1 us: 74.5 us more at 250 fF and 2 nA.
+    subject = flat_auto_zero()
+    assert pixel.crossing_time(subject, 2e-9) == pytest.approx(75.5e-6, rel=1e-6)
+    assert pixel.code(subject, 2e-9) == 77
+
+
+def test_doubled_input_coupling_halves_the_drop():
+    # Twice C1 against the same parasitics takes k1 from 0.4 to 0.8 here.
+    single = flat_auto_zero(ratio=0.5 / 0.4)
+    double = flat_auto_zero(ratio=0.5 / 0.8)
+    assert single.drop == pytest.approx(2 * double.drop, rel=1e-12)
+    # 0.75 V and 0.375 V of drop, less the 4 mV between sample and step
+    assert pixel.crossing_time(single, 2e-9) == pytest.approx(1e-6 + 0.746 * 125e-6, rel=1e-6)
+    assert pixel.crossing_time(double, 2e-9) == pytest.approx(1e-6 + 0.371 * 125e-6, rel=1e-6)
+
+
+def test_reversed_step_fails():
+    with pytest.raises(PixelError, match="never brings"):
+        pixel.crossing_time(flat_auto_zero(vstep=-0.6), 2e-9)
+    with pytest.raises(PixelError, match="trips at the step"):
+        pixel.crossing_time(flat_auto_zero(offset=-0.7), 2e-9)
+
+
+def test_reversed_drift_moves_the_other_way():
+    # 1 V/s of drift over about 75 us is 75 uV, 0.0094 codes at 125 us/V.
+    base = pixel.continuous_code(flat_auto_zero(), 2e-9)
+    rising = pixel.continuous_code(flat_auto_zero(drift=1.0), 2e-9) - base
+    falling = pixel.continuous_code(flat_auto_zero(drift=-1.0), 2e-9) - base
+    assert rising == pytest.approx(74.5e-6 * 125, rel=0.02)
+    assert falling == pytest.approx(-74.5e-6 * 125, rel=0.02)
+
+
+def test_kicks_shorten_the_fall():
+    base = pixel.crossing_time(flat_auto_zero(), 2e-9)
+    # 29 mV of kick into vd is 3.625 us at 125 us/V.
+    assert pixel.crossing_time(flat_auto_zero(kick=-0.029), 2e-9) == pytest.approx(base - 3.625e-6, rel=1e-6)
+    # A gate kick of 38 mV on vd's scale lowers the drop by as much.
+    assert pixel.crossing_time(flat_auto_zero(gate_kick=-0.038), 2e-9) == pytest.approx(base - 4.75e-6, rel=1e-6)
+
+
+def test_ground_at_the_sample_scales_the_code():
+    # A 30 mV higher ground takes the step to 0.57 V, 3.75 us less.
+    base = pixel.crossing_time(flat_auto_zero(), 2e-9)
+    assert pixel.crossing_time(flat_auto_zero(vstep=0.57), 2e-9) == pytest.approx(base - 3.75e-6, rel=1e-6)
+
+
+def test_auto_zero_floor_and_clamp():
+    # A bright pixel is sampled on the clamp and falls its 0.6 V from there
+    # in 0.15 us, so the control's floor of 3 holds, where the specified mode
+    # reads 2.
+    bright = flat_auto_zero(clamp=0.3, delay=100e-9)
+    assert pixel.crossing_time(bright, 1e-6) == pytest.approx(1.25e-6, rel=1e-6)
+    assert pixel.code(bright, 1e-6) == 3
+    assert pixel.code(flat_pixel(), 1e-6) == 2
+
+
+def test_auto_zero_round_trip():
+    subject = flat_auto_zero(offset=1e-3, kick=-0.03, drift=2.0, delay=1.5e-7, clamp=0.3)
+    again = pixel.pixel_from_dict(pixel.pixel_to_dict(subject))
+    assert isinstance(again, pixel.AutoZeroPixel)
+    assert again == subject
+    data = pixel.pixel_to_dict(subject)
+    data["law"] = "nokit"
+    with pytest.raises(PixelError, match="unknown law"):
+        pixel.pixel_from_dict(data)
+    del data["law"]
+    with pytest.raises(PixelError, match="missing threshold"):
+        pixel.pixel_from_dict(data)
