@@ -8,10 +8,11 @@ Tomtick eight-channel column array, droop of a shared ground return in both mode
 
 * Photocurrents
 * The mid-scale channel takes the current of code 128 in its own mode, and a
-* bright neighbour that of code 8. qfs_az is our estimate for this bench, CD
-* times the 0.6 V step less the column ground at the sample, which puts the
-* mid-scale decision about 127 cycles after the gate fall at tt.
-.param qfs_spec=280f qfs_az=190f
+* bright neighbour that of code 8, from each mode's typical full-scale charge
+* on the drawn blocks (frames and frames_az at tt). The auto-zero mode's full
+* scale is the step less the column ground at the sample, so with every
+* channel awake its mid-scale channel decides well before cycle 128.
+.param qfs_spec=280f qfs_az=273f
 .param fclk=1meg light_sensitivity=1p
 .param light_spec_mid={qfs_spec * fclk / 128 / light_sensitivity}
 .param light_spec_bright={qfs_spec * fclk / 8 / light_sensitivity}
@@ -162,9 +163,11 @@ let half = supply / 2
 let period = 1 / clock_rate
 
 * Run to two cycles after the last mid-scale code is held
-* The stop time only bounds a channel that never decides.
+* The stop time only bounds a channel that never decides. The specified
+* mid-scale channel decides 197 us after the start at ff_hot_rc_high, so
+* 200 us cut off its sleep.
 stop when v(finished) gt $&half
-tran 20n 200u 0 200n
+tran 20n 260u 0 200n
 let t_end = time[length(time) - 1] + 2 * period
 delete all
 stop when time gt $&t_end
@@ -203,8 +206,8 @@ end
 * cross is held clear up to E0 (up to the step in auto-zero mode), so its
 * first rise after E0 is the decision. On the shared ground a comparator can
 * chatter for a while after that, because its own current steps when it
-* trips, and the control decides on the last rise. pd must follow that rise
-* on the second clock edge after the next one, two to three cycles later.
+* trips. pd must rise on the second clock edge after the first edge that
+* finds cross high, two to three cycles after that rise.
 * Only lit channels are measured here, since signoff voids a run on a meas
 * that finds nothing.
 foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid
@@ -220,12 +223,14 @@ foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid
   if t_first gt e0 and t_sleep gt t_first
     meas tran t_last when v(x{$channel}.cross)=$&half rise=last to=$&t_sleep
   end
-  * The control acts on the first rise, and cross can chatter for a cycle
-  * after it while the shared ground settles, so the sleep lag is taken from
-  * the first rise. The last rise can be measured 0.1 ps before the first.
+  * When cross has fallen again across that edge the control acts on a
+  * later rise, so pd must rise at least 1.9 cycles after the first rise and
+  * at most 3.2 after the last. The last rise can be measured 0.1 ps before
+  * the first.
   if t_last gt t_first - 1e-9 and t_first gt e0
-    let lag = (t_sleep - t_first) / period
-    if lag lt 1.9 or lag gt 3.2
+    let lag_first = (t_sleep - t_first) / period
+    let lag_last = (t_sleep - t_last) / period
+    if lag_first lt 1.9 or lag_last gt 3.2
       let faults = faults + 1
     end
   else

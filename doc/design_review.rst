@@ -96,7 +96,7 @@ Auto-zero mode as built
 -----------------------
 
 The mode as built on schematic transistors was read again as netlists and waveforms, with its whole CI run on a clean clone and single frames of the channel run with its own ground and supply held or stepped.
-Each finding below has its fix and the run that covers it, or says plainly that the run comes with the mode's model.
+Each finding below has its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +109,16 @@ Each finding below has its fix and the run that covers it, or says plainly that 
    * - The mode's mismatch was measured only on the comparator, with inp driven from a 10 kOhm source. At the ref fall the tail follows g2 down and pulls g1 through the pair's gate capacitance, and C1 carries about 30 mV of that into the capacitive integration node, so the kick's spread and the ratios of C1, C2, the grounded MIMs and CD were in no mismatch run.
      - medium
      - A bench of one mid-scale frame of the whole channel (mismatch_az), whose figure is the crossing time from the reset gate's fall in clock periods, and which prints the move of vd at the ref fall.
-     - fpn_channel (tomtick_az, ss_cold, 30 samples, on the extracted comparator, clamp, reset switch and integration capacitor), with its stretch row at 0.02 %. The kick at each corner, schematic against extracted, is recorded in the design notes. crossing_mid of the channel_az configuration runs the same bench on the whole channel extracted as one cell.
+     - fpn_channel (tomtick_az, ss_cold, 30 samples, on the extracted comparator, clamp, reset switch and integration capacitor), with its stretch row at 0.02 %. The kick at each corner, schematic against extracted, is recorded in the design notes. crossing_mid of the channel_az configuration runs the same bench on the whole channel extracted as one cell. fpn_model_agreement (fpn_agreement_az, ss_cold) compares the model's whole-pixel FPN, kick and capacitor ratios included, with the whole channel's over the same 16 mismatch samples.
    * - The full scale is the step less the channel's ground at the sample, so a ground held 30 mV high from before the sample moves the mid-scale crossing by about 5 %, where the specified mode moves by well under 1 LSB. The array bench cannot see it, since every channel is awake at the sample.
      - medium
      - Each mode's sensitivity to its ground is measured by block runs in two parts (held from before the sample, stepped during integration), and the full-array model renders both and gives the bus width that keeps each within its figure.
-     - Not run yet. It comes with the mode's model (ground terms from block runs at each corner, and the full arrays' flat field and bright bar), and stands in the pending list under auto-zero-model.
+     - The terms bench of tomtick_az (model/ground.py) at every corner of the mode, for both modes, with the row ground_step (a 30 mV step during integration moves the auto-zero mid-scale code by at most 0.5 LSB) and the static and dynamic sensitivities printed. ``make arrays`` renders the flat field and the bright bar of the 22 x 22 matrix and of a row of 1024 channels in both modes from those terms, with the grid and bus widths; the figures are in the design notes.
    * - The mode samples the reset switch's kTC noise away and adds the kTC noise sampled on g1, g2 and the stored gate when az falls, and neither mode's temporal noise was stated.
      - low
      - A temporal-noise estimate at half scale for each mode, from its sampled kTC terms and the comparator's .noise, stated as an estimate.
-     - Not run yet. It comes with the mode's model, and stands in the pending list under auto-zero-model.
+     - The terms bench of tomtick_az (model/noise.py) at every corner of the mode, for both modes, as estimates printed in mV rms on vd and in LSB; the figures are in the design notes.
    * - With eight channels a mode the auto-zero droop was larger than with three for a smaller ground swing (0.25 against 0.14 LSB at tt, 0.40 LSB at ss_cold), by a path not traced.
      - medium
      - Rerun the eight-channel array at its four corners on the drawn channel, trace the path, and compare it with the full-array model.
-     - The three-channel array bench in CI now simulates the extracted comparator, clamp and integration capacitor (droop, tt). The eight-channel rerun on the drawn blocks and its comparison with the model come with the mode's model, and stand in the pending list under auto-zero-model.
+     - The three-channel array bench in CI simulates the extracted blocks (droop, tt). ``make array8`` was rerun at its four corners on the drawn blocks and ends with the model's column beside it; the runs, the traced path (a static term from the bright neighbours' photocurrent at the sample and a dynamic term through vd's and the stored gate's wiring to nodes that stay with the bench) and the comparison are in the column array record.

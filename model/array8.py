@@ -12,6 +12,10 @@ import blocks
 DECK = Path(__file__).resolve().parents[1] / "benches" / "array8.spice"
 MODES = {"specified": "spec", "auto_zero": "az"}
 
+# The return is taken with the bench's typical swing across it, since the
+# kit's poly resistor moves with its voltage.
+SWING = 0.07
+
 # The model meets the bench within 0.2 LSB or within 20 % of its droop.
 AGREEMENT_LSB = 0.2
 AGREEMENT_SHARE = 0.2
@@ -42,15 +46,29 @@ def return_length(deck=DECK):
     return float(found[0])
 
 
+def return_resistance(header, netlist, folder, length):
+    """The bench's return at the header's corner, from an op run of the kit's resistor."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    deck = blocks.write_deck("column_return.spice", folder, header, netlist, {"length": length, "volts": SWING},
+                             channel=None)
+    try:
+        ohms = blocks.run_deck(deck, ["return_ohms"])["return_ohms"]
+    except blocks.BlockRunError as error:
+        raise arrays.ArrayError(str(error)) from None
+    if not ohms > 0:
+        raise arrays.ArrayError(f"{deck}: the return reads {ohms} ohm")
+    return ohms
+
+
 def agrees(model, bench):
     difference = abs(abs(model) - abs(bench))
     return difference <= AGREEMENT_LSB or difference <= AGREEMENT_SHARE * abs(bench)
 
 
-def compare(terms, figures, length):
+def compare(terms, figures, resistance):
     """The model's column for one mode against the bench's figures at its corner."""
     suffix = MODES[terms.mode]
-    column = arrays.lumped_column(terms, arrays.return_resistance(terms.corner, length))
+    column = arrays.lumped_column(terms, resistance)
     model, bench = abs(column.droop_lsb), figures[f"droop_{suffix}_lsb"]
     return {"model_droop_lsb": model, "bench_droop_lsb": bench,
             "model_swing_mv": column.swing * 1e3, "bench_swing_mv": figures[f"swing_{suffix}_mv"],
@@ -60,7 +78,8 @@ def compare(terms, figures, length):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, required=True, help="the array8 bench's folder, one subfolder a corner")
-    parser.add_argument("--params", type=Path, nargs="+", required=True, help="ground_*.json of the same corners")
+    parser.add_argument("--params", type=Path, nargs="+", required=True,
+                        help="ground_*.json of the same corners, beside the header and netlist of their run")
     arguments = parser.parse_args(argv)
 
     try:
@@ -68,12 +87,16 @@ def main(argv=None):
         rows = []
         for path in arguments.params:
             terms = arrays.read_terms(path)
-            rows.append((terms, compare(terms, bench_figures(arguments.run / terms.corner), length)))
+            folder = path.parent
+            resistance = return_resistance(folder / "header.spice", folder / "cells.spice",
+                                           folder / f"return_{terms.mode}", length)
+            rows.append((terms, compare(terms, bench_figures(arguments.run / terms.corner), resistance)))
     except arrays.ArrayError as error:
         print(f"array8: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"Eight channels a mode on {length} um of res_high_po_0p35, transistors against the model's column")
+    print(f"Eight channels a mode on {length} um of res_high_po_0p35 ({SWING * 1e3:.0f} mV across it), "
+          "transistors against the model's column")
     print("| Corner | Mode | Return | Swing, bench / model | Droop, bench / model | Within 0.2 LSB or 20 % |")
     print("|---|---|---|---|---|---|")
     for terms, row in sorted(rows, key=lambda item: (item[0].corner, item[0].mode)):

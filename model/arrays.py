@@ -54,21 +54,7 @@ CORNERS = {
     "ff_hot_rc_high": ("high", 85.0),
 }
 
-# Return of the eight-channel bench
-# sky130_fd_pr__res_high_po_0p35 as the kit's subcircuit defines it, evaluated
-# at a small voltage across it (the ground moves by tens of mV). ngspice takes
-# the body's temperature law from its default nominal temperature of 27 C.
-RETURN_LENGTH = 2.4
-RETURN_CONTACT = 589.99
-RETURN_SHEET = 1112.41
-RETURN_END_VARIATION = 50.97
-RETURN_LENGTH_VARIATION = 34.74
-RETURN_VARIATION_MULTIPLE = {"typical": 0.0, "high": 5.0, "low": -5.0}
-RETURN_TC1 = 0.514e-3
-RETURN_TC2 = 0.122e-5
-RETURN_TNOM = 27.0
-RETURN_END_COEFFICIENTS = (-2.02e-2, 1.55e-1, 4.61e-2)
-RETURN_END_TEMPCO = -7.1e-3
+# Channels of the eight-channel bench's column
 COLUMN_CHANNELS = 8
 
 MODES = ("specified", "auto_zero")
@@ -154,25 +140,6 @@ def metal_sheet(corner):
     return METAL_SHEET[resistance] * (1 + METAL_TC1 * rise + METAL_TC2 * rise**2)
 
 
-def return_resistance(corner, length=RETURN_LENGTH):
-    """The bench's poly return of the given length (um) at the corner, in ohm."""
-    resistance, temperature = CORNERS[corner]
-    multiple = RETURN_VARIATION_MULTIPLE[resistance]
-    total_variation = multiple * math.sqrt(2 * RETURN_END_VARIATION**2 + (RETURN_LENGTH_VARIATION * length)**2)
-    end_variation = multiple * math.sqrt(2) * RETURN_END_VARIATION
-
-    # The end's voltage law takes min(|V| - 1.7, 0.3), which is -1.7 near 0 V
-    scale = (1 + RETURN_END_TEMPCO * (temperature - 30)) / math.sqrt(length)
-    bias = -1.7
-    end_factor = 1 + sum(coefficient * scale * bias**power
-                         for power, coefficient in enumerate(RETURN_END_COEFFICIENTS, start=1))
-    end = (RETURN_CONTACT + end_variation) * end_factor
-
-    rise = temperature - RETURN_TNOM
-    body = (length * RETURN_SHEET + total_variation - end_variation) * (1 + RETURN_TC1 * rise + RETURN_TC2 * rise**2)
-    return end + body
-
-
 # Ground networks
 
 def conductance_matrix(count, first, second, branch, fed, feed):
@@ -253,8 +220,9 @@ class Frame:
 def simulate_frame(network, terms, photocurrents):
     """Step the frame one clock period at a time, each channel sleeping after its crossing.
 
-    A channel draws the awake current through the period of its crossing and
-    the asleep current from the next one. Every awake channel is tested
+    At the sample a channel draws its reset current and its photocurrent, then
+    the awake current through the period of its crossing and the asleep
+    current from the next one. Every awake channel is tested
     against the ground of every period, so a crossing that the ground moves
     into another period is seen there.
     """
@@ -263,11 +231,15 @@ def simulate_frame(network, terms, photocurrents):
         raise ArrayError(f"a field of {ideal.shape} channels on a network of {network.shape}")
     lit = np.isfinite(ideal)
 
-    # Both terms are measured at code_mid and act on the threshold or the
-    # full scale of the ramp, so they grow with the channel's own code.
-    scale = np.where(lit, ideal, 0.0) / terms.code_mid
+    # Both terms are measured at the photocurrent of ideal code 128, which
+    # crosses at code_mid on transistors, and act on the threshold or the full
+    # scale of the ramp, so they grow with the channel's own ideal code.
+    scale = np.where(lit, ideal, 0.0) / HALF_SCALE
 
-    sample = network.grounds(np.full(network.shape, terms.current_reset_a))
+    # Until the sample the reset switch feeds each channel's photocurrent from
+    # the drain line, so it returns through the ground with the channel's own
+    # current. Once integrating it circulates through CD inside the channel.
+    sample = network.grounds(terms.current_reset_a + np.asarray(photocurrents, dtype=float))
     static = terms.static_lsb_per_mv * 1e3 * sample * scale
     dynamic = np.zeros(network.shape)
     crossing = np.full(network.shape, np.inf)
@@ -485,21 +457,13 @@ def main(argv=None):
                         help="grid line width in um (default: the smallest that meets every file given)")
     parser.add_argument("--bus-width", type=float,
                         help="row bus width in um (default: the smallest that meets every file given)")
-    parser.add_argument("--column-channels", type=int, default=COLUMN_CHANNELS,
-                        help="channels on the lumped return")
-    parser.add_argument("--return-length", type=float, default=RETURN_LENGTH,
-                        help="length in um of the bench's res_high_po_0p35 return")
-    parser.add_argument("--return-ohms", type=float, help="lumped return in ohm, in place of the kit's resistor")
     arguments = parser.parse_args(argv)
 
     try:
         every_terms = [(path, read_terms(path)) for path in arguments.params]
-        for name, value in (("--grid-width", arguments.grid_width), ("--bus-width", arguments.bus_width),
-                            ("--return-length", arguments.return_length), ("--return-ohms", arguments.return_ohms)):
+        for name, value in (("--grid-width", arguments.grid_width), ("--bus-width", arguments.bus_width)):
             if value is not None and not (math.isfinite(value) and value > 0):
                 raise ArrayError(f"{name} {value} must be above zero")
-        if arguments.column_channels < 1:
-            raise ArrayError(f"--column-channels {arguments.column_channels} must be one or more")
 
         # Smallest widths, each mode and corner
         needs = []
@@ -537,8 +501,6 @@ def main(argv=None):
         resistance, temperature = CORNERS[terms.corner]
         grid = grid_figures(terms, grid_width)
         row = row_figures(terms, bus_width)
-        return_ohms = arguments.return_ohms or return_resistance(terms.corner, arguments.return_length)
-        column = lumped_column(terms, return_ohms, arguments.column_channels)
         results.append((terms, grid, row))
 
         print()
@@ -546,9 +508,6 @@ def main(argv=None):
         print(f"  {METAL} at {temperature:g} C, {resistance} resistance: {metal_sheet(terms.corner) * 1e3:.2f} mOhm/sq")
         print(describe(f"{MATRIX} x {MATRIX} grid", grid, grid_need, grid_figures(terms, grid_need).binding()))
         print(describe(f"{ROW} row", row, row_need, row_figures(terms, row_need).binding()))
-        print(f"  lumped column, {column.count} channels on {column.resistance:.0f} ohm: ground swing "
-              f"{column.swing * 1e3:.2f} mV, mid-scale code {column.dark.codes[0]:.2f} with the neighbours dark "
-              f"and {column.bright.codes[0]:.2f} at code {BRIGHT_CODE}, droop {column.droop_lsb:+.3f} LSB")
 
     if arguments.pictures:
         arguments.pictures.mkdir(parents=True, exist_ok=True)

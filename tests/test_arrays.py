@@ -18,7 +18,10 @@ AUTO_ZERO = CASES / "arrays_test_auto_zero_tt.json"
 
 
 def terms(**values):
-    base = dict(mode="auto_zero", corner="tt", fclk_hz=1e6, qfs_c=2.8e-13, static_lsb_per_mv=0.0,
+    # The full-scale charge is tiny by default, so the photocurrents (aA) add
+    # nothing to the ground at the sample, and the other terms can be read
+    # alone. Tests of the photocurrent's return set it.
+    base = dict(mode="auto_zero", corner="tt", fclk_hz=1e6, qfs_c=2.8e-22, static_lsb_per_mv=0.0,
                 dynamic_lsb_per_mv=0.0, current_reset_a=2.5e-6, current_awake_a=2.5e-6,
                 current_asleep_a=0.0, code_mid=128.0)
     base.update(values)
@@ -40,13 +43,6 @@ def test_metal_sheet_at_each_corner():
     assert arrays.metal_sheet("ss_cold") == pytest.approx(0.02767, abs=1e-5)
     assert arrays.metal_sheet("ff_hot_rc_high") == pytest.approx(0.04000, abs=1e-5)
     assert arrays.metal_sheet("ff_hot_rc_high") > arrays.metal_sheet("ff_hot")
-
-
-def test_bench_return_resistance():
-    # 590 ohm of end, 16.9 % up at low voltage, and 2.4 um of 1112.41 ohm/um
-    assert arrays.return_resistance("tt") == pytest.approx(3359.3, abs=0.5)
-    assert arrays.return_resistance("ss_cold") == pytest.approx(3962.1, abs=0.5)
-    assert arrays.return_resistance("tt", 7.2) > 2.5 * arrays.return_resistance("tt")
 
 
 # Networks
@@ -125,6 +121,16 @@ def test_single_channel_on_a_lumped_return():
     assert frame.codes[0] == pytest.approx(127.3, abs=1e-9)
 
 
+def test_photocurrent_returns_through_the_ground_until_the_sample():
+    # 280 fC at code 8 is 35 nA, 0.35 mV on 10 kOhm beside the 25 mV of the
+    # reset current, and it is gone once the channel integrates.
+    subject = terms(qfs_c=2.8e-13, static_lsb_per_mv=-0.2)
+    frame = arrays.simulate_frame(LumpedReturn(1, 10e3), subject, currents_for(subject, [8.0]))
+    assert frame.sample[0] == pytest.approx(25.35e-3, rel=1e-9)
+    assert frame.grounds[0][0] == pytest.approx(25e-3, rel=1e-9)
+    assert frame.static[0] == pytest.approx(-0.2 * 25.35 * 8 / 128, rel=1e-9)
+
+
 def test_static_term_sign():
     # A ground held above the bench raises the code when the sensitivity is positive
     raising = terms(static_lsb_per_mv=0.2, current_reset_a=1e-6, current_awake_a=1e-6)
@@ -156,17 +162,18 @@ def test_a_channel_sleeps_from_the_period_after_its_crossing():
 
 
 def test_crossings_moved_by_a_period_are_seen():
-    # A sleeps from period 6, so B (7.2) sees 1 mV less in period 6 and moves
-    # there (7.2 - 0.9 = 6.3). C then sees 2 mV less in period 7 and crosses
-    # at 9.5 - 2 x 9.5 / 8 = 7.125; with B still awake it would see only 1 mV.
-    subject = terms(dynamic_lsb_per_mv=1.0, current_reset_a=1e-6, current_awake_a=1e-6, code_mid=8.0)
+    # 16 LSB/mV at code 128 is 1 LSB/mV at code 8. A sleeps from period 6, so
+    # B (7.2) sees 1 mV less in period 6 and moves there (7.2 - 0.9 = 6.3).
+    # C then sees 2 mV less in period 7 and crosses at 9.5 - 2 x 9.5 / 8 =
+    # 7.125; with B still awake it would see only 1 mV.
+    subject = terms(dynamic_lsb_per_mv=16.0, current_reset_a=1e-6, current_awake_a=1e-6)
     frame = arrays.simulate_frame(LumpedReturn(3, 1000.0), subject, currents_for(subject, [5.2, 7.2, 9.5]))
     assert frame.codes == pytest.approx([5.2, 6.3, 7.125], abs=1e-9)
 
 
 def test_a_crossing_pulled_into_the_past_lands_on_the_present_period():
     # In period 6 D is due at 6.1 - 6.1 / 8 = 5.34, so it decides in period 6
-    subject = terms(dynamic_lsb_per_mv=1.0, current_reset_a=1e-6, current_awake_a=1e-6, code_mid=8.0)
+    subject = terms(dynamic_lsb_per_mv=16.0, current_reset_a=1e-6, current_awake_a=1e-6)
     frame = arrays.simulate_frame(LumpedReturn(2, 1000.0), subject, currents_for(subject, [5.2, 6.1]))
     assert frame.codes == pytest.approx([5.2, 6.0], abs=1e-9)
 
@@ -212,8 +219,9 @@ def test_row_shading_known_answer():
     figures = arrays.row_figures(subject, 10e-6)
     step = arrays.metal_sheet("tt") * arrays.PITCH_WIDE / 10e-6
     spread = 2.6e-6 * step / 2 * (512 * 513 - 512 - 512)
-    assert figures.shading_pct == pytest.approx(100 * 0.22 * spread * 1e3 / 127.0, rel=1e-6)
-    assert figures.droop_lsb == pytest.approx(0.0, abs=1e-12)
+    # The term is measured at ideal code 128, whatever code_mid says
+    assert figures.shading_pct == pytest.approx(100 * 0.22 * spread * 1e3 / 128.0, rel=1e-6)
+    assert figures.droop_lsb == pytest.approx(0.0, abs=1e-9)
 
 
 def test_bar_droop_sign_and_place():
@@ -325,7 +333,6 @@ def test_command_prints_every_figure_and_draws(tmp_path, capsys):
         assert mode in output
     assert output.count("% of gain") == 4
     assert output.count("smallest width") == 4
-    assert output.count("lumped column, 8 channels") == 2
     names = sorted(path.name for path in tmp_path.iterdir())
     assert names == sorted(f"{kind}_{mode}_tt{field}.png" for mode in ("specified", "auto_zero")
                            for kind, field in (("grid", "_flat"), ("grid", "_bar"), ("row", "")))

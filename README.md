@@ -54,7 +54,7 @@ The channel cell `channel_az` places the reset switch, the integration capacitor
 
 ## Results
 
-Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit bb707df, which ran the six configurations in `signoff/` whole.
+Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 6638d27, which ran the six configurations in `signoff/` whole.
 The comparator, the reset switch and the integration capacitor are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -84,14 +84,15 @@ The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules
 The comparator takes 992.7 um2, the reset switch 15.4 um2 and the integration capacitor 123.3 um2.
 The five codes of the frames bench are 255, 206, 137, 34 and 5 at tt, 255, 177, 118, 30 and 5 at ss_cold, and 255, 232, 155, 39 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
 The drawn integration capacitor adds about 10 fF of its own wiring to vd, which moves the mid-scale code at tt from 132 (the CI run at 63bd252, capacitor as a schematic) to 137; the frames bench keeps its qfs of 280 fC.
-The next three figures are from the CI run at commit 5d22506, and were not read again since; the model and its block decks have not changed, while the capacitor under them is now drawn.
-The model predicts a typical full-scale charge of 288.2 fC from its block runs alone, against the 280 fC that the frames bench uses.
+The agreement bench also runs whole-channel frames at the model's photocurrents of codes 240, 192, 64 and 16 at tt, where the transistors give 241, 193, 64 and 16, so its worst error over the five photocurrents is 1 code (printed as worst_code_error).
+The model predicts a typical full-scale charge of 298.7 fC at tt from its block runs alone (agreement, same run), against the 280 fC that the frames bench uses; it was 288.2 fC before the integration capacitor was drawn.
+The next two figures are from the CI run at commit 5d22506, and were not read again since.
 Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
-The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input, or 0.034 LSB at half scale.
+The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input at ss_cold, or 0.034 LSB at half scale; both modes' temporal noise at every corner is in the table of the two modes below.
 
 ### Auto-zero mode
 
-Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 8ce354c.
+Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 6638d27.
 Every block of the mode is drawn, and each row simulates the auto-zero comparator, the clamp, the reset switch and the integration capacitor from their own extracted layouts (netlist "extracted"); the wiring between the blocks is in the channel_az configuration's row below.
 
 | Row | Limit | Figure | Corner | Source | Bench |
@@ -119,10 +120,14 @@ Every block of the mode is drawn, and each row simulates the auto-zero comparato
 | full_scale_supply | at most 3 % | 1.07 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | extracted | supply_az |
 | analog_power | at most 10 uW | 4.72 uW | tt | extracted | power_az |
 | powerdown_current | at most 100 nA | 1.93 nA | ff_hot | extracted | powerdown_az |
-| droop | at most 0.5 LSB | 0.0001 LSB (specified mode 4.82 LSB) | tt | extracted, run below | array |
-| array_ground_swing | at least 30 mV | 64.6 mV (auto-zero mode 81.2 mV) | tt | extracted, run below | array |
+| droop | at most 0.5 LSB | 0.0001 LSB (specified mode 4.82 LSB) | tt | extracted | array |
+| array_ground_swing | at least 30 mV | 64.6 mV (auto-zero mode 81.2 mV) | tt | extracted | array |
+| fpn_comparator | at most 0.5 % | 0.0247 %, sigma of 60 samples | ss_cold | model on extracted block runs | model_az |
+| fpn_comparator_stretch | at most 0.02 % (stretch) | 0.0247 %, missed | ss_cold | model | model_az |
+| model_agreement | at most 2 codes | 0 codes (model and transistors 128; crossings 126.50 and 126.73 cycles) | tt | model and extracted | agreement_az |
+| fpn_model_agreement | at most 30 % | 5.7 % (model 0.0308 %, whole channel 0.0291 %, the same 16 samples) | ss_cold | model and extracted | fpn_agreement_az |
+| ground_step | at most 0.5 LSB | 0.053 LSB (0.007 to 0.053 over the corners) | worst at ff_hot | extracted block runs | terms |
 
-The two array rows are from `signoff sim signoff/tomtick_az.toml array --corner tt --samples 0` on the same clean clone with the array deck of commit b1c175c, because the CI run voided that bench (see Running it).
 The drawn blocks' own configurations in the same CI run ended `SIGNOFF PASS`.
 comparator_az (offset_az on the block alone) gives the offset figures above, and channel_az simulates the whole channel extracted as one cell, wiring between its blocks included, in one mid-scale frame of mismatch_az without mismatch: crossing_mid is 130.5 clock periods at tt, 147.1 at ss_cold and 114.5 at ff_hot, against 64 to 192.
 The comparator_az cell takes 2830.9 um2 (40.5 by 69.9 um), and the channel cell 3639.2 um2 at a pitch of 44.3 um (82.15 um high).
@@ -131,9 +136,10 @@ The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 
 The mode's full-scale charge, from a frames_az run at tt on the extracted blocks, is 273 fC, against 250 fC on the schematic, and the mode's benches use it.
 The mode meets codes_monotonic at ff_hot_rc_high, the crossing where the specified mode misses it.
 The smallest code is 3, because the control ignores crossings until the step.
-The eight-channel array at four corners is recorded in `doc/array.md` from runs on the schematic blocks, and was not rerun on the drawn ones.
+The eight-channel array was rerun at its four corners on the drawn blocks with the model's column beside it, and is recorded in `doc/array.md` with the path of its droop.
+The mode's model, its ground terms, its full arrays and both modes' temporal noise are described in the design notes ("Model of the auto-zero mode").
 
-The two modes side by side, each from the run named:
+The two modes side by side, each from the run named (terms and model_az in the CI run at 6638d27; the arrays from `make arrays` on that run's terms; array8 as in the column array record):
 
 | Figure | Specified mode | Auto-zero mode |
 |---|---|---|
@@ -143,6 +149,13 @@ The two modes side by side, each from the run named:
 | Droop, three channels a mode, tt | 4.82 LSB (array, extracted) | 0.0001 LSB (array, extracted) |
 | Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, extracted) |
 | Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
+| Model's FPN terms at half scale, ss_cold, 60 samples | comparator 0.130 % (model); reset 0.145 %, CD 0.028 %, all 0.209 % (model, run at 5d22506) | comparator 0.0247 %, k2 / k1 0.0133 %, kicks 0.0306 %, CD 0.0360 %, reset 0.0002 %, all 0.0352 % (model_az) |
+| Ground held 30 mV high, mid-scale code move | +0.52 to +0.61 LSB (terms, five corners) | -5.6 to -7.0 LSB, 4.3 to 5.4 % (terms, five corners) |
+| Ground stepped 30 mV during integration | 2.9 to 3.7 LSB (terms) | 0.007 to 0.053 LSB (terms) |
+| Temporal noise at half scale, tt | 0.260 mV rms, 0.033 LSB (reset kTC 0.083, comparator 0.246 mV; terms) | 0.775 mV rms, 0.165 LSB (gates' kTC 0.179, stored gate 0.528, comparator 0.539 mV; terms) |
+| 22 x 22 matrix on 1.6 um metal5 lines fed from the edges | shading at most 0.002 %, droop at most 0.006 LSB | shading 0.032 to 0.073 %, droop 0.000 LSB |
+| Row of 1024 on a metal5 bus fed from both ends, width for 1 % shading and 0.5 LSB droop | 30 to 55 um, set by the droop | 149 to 338 um, set by the shading (does not fit the row's 80.55 um) |
+| Droop, eight channels a mode (array8 outside CI, four corners) and the model's column | 4.8 to 7.7 LSB, model 5.3 to 8.9 LSB | 0.001 to 0.227 LSB, model 0.016 to 0.219 LSB |
 
 The six planted faults, four of the specified mode and two of the auto-zero mode, are:
 
@@ -185,8 +198,12 @@ Runs in CI count each corner and mismatch sample that the configuration's rows a
 | powerdown_az | tomtick_az | powerdown_current | 1 (ff_hot) | 7.5 s |
 | array | tomtick_az | droop, array_ground_swing | 1 (tt) | 250 s |
 | array8 | benches/array8.toml, outside CI | none; its figures are in the column array record | 4 with `make array8` | see the record |
+| model_az | tomtick_az, command | fpn_comparator, fpn_comparator_stretch | 60 (samples at ss_cold) | 17 s (sample and nominal block runs, ss_cold) |
+| agreement_az | tomtick_az, command | model_agreement | 1 (tt) | 32 s |
+| fpn_agreement_az | tomtick_az, command | fpn_model_agreement | 1 (ss_cold), 16 samples inside on two workers | 383 s |
+| terms | tomtick_az, command | ground_step | 5 (every corner of the mode) | 49 s |
 
-The model, agreement, logic and flow benches of the tomtick configuration are commands, not decks, and were not timed by themselves.
+The model, agreement, logic and flow benches of the tomtick configuration are commands, not decks, and were not timed by themselves; the command benches of tomtick_az were timed as the user time of one `signoff sim` at the corner given, while other work ran on the machine.
 The CPU figures of the auto-zero benches were taken on the schematic blocks and were not measured again on the drawn ones.
 
 ## Configurations
@@ -217,7 +234,8 @@ make test          # pytest, then signoff run on every configuration in signoff/
 make pictures      # the layout pictures in doc/, with KLayout's Python module ($PYTHON_EXE)
 make crossings     # the crossings of the supply and temperature ranges, outside CI
 make offset-long   # 300 samples of the offset bench at tt and ss_cold, outside CI
-make array8        # the eight-channel column array of both modes at four corners, outside CI
+make array8        # the eight-channel column array of both modes at four corners, with the model's column beside it, outside CI
+make arrays        # the full arrays of both modes (22 x 22 and a row of 1024) from the last signoff run, PNGs in build/arrays
 make vectors       # the logic bench's vectors in tests/cases/, from the control's cycle model
 make flow          # the stock OpenROAD flow on the control, into build/flow
 make frames        # the model's 22 x 22 frames at ss_cold, from the last signoff run
@@ -239,7 +257,7 @@ The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is s
 | rtl | the conversion control and its d_cosim wrapper |
 | benches | the ngspice decks of the rows, the model's block decks (benches/model), the bench models (photodiode, bias sink, control co-simulation, frame source), the control's Icarus testbench, the configuration of the crossings, the column subcircuit that both array benches include, and the eight-channel array bench with its configuration |
 | flow | the OpenROAD flow's configuration, constraints and script, and its report reader |
-| model | the pixel equation and its block runs, the FPN and agreement commands, the 22 x 22 frames, the control's cycle model and vector generator, the error budget, and the statistics of the long offset run |
+| model | the pixel equation of both modes and their block runs, the FPN, agreement, ground and noise commands, the full arrays and the eight-channel comparison, the 22 x 22 frames, the control's cycle model and vector generator, the error budget, and the statistics of the long offset run |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest cases and the planted faults |
 | doc | the datasheet with its curves and their script, the design review table, the design notes, the crossings record, the column array record, and the layout pictures with their script |

@@ -387,3 +387,107 @@ The first two CI runs on the drawn blocks voided the array bench, because its se
 On the extracted blocks the specified channel's cross chatters for 1.16 us after its first rise while the shared ground settles (chatter_spec_us), so its last rise came 1.87 cycles before it slept.
 The control acts on the first rise, so the lag is now taken from it, and the chatter is still printed.
 The first try at a fix read the fault as the first and last rise of one crossing measured 0.1 ps apart in the wrong order, which was not the cause; the 1 ns allowance for that order stays.
+
+## Model of the auto-zero mode
+
+The auto-zero pixel shares the specified pixel's soft reset and node (`model/pixel.py`), and only its crossing law differs.
+The node falls from VD0(I) as before; vd is sampled half a clock after the gate's fall, ref falls one clock after it, and the comparator trips once vd has fallen by the drop from its sampled level,
+
+    drop = vstep k2 / k1 + offset + gate_kick
+
+where vstep is vref less the channel's ground at the sample.
+At the ref fall the kick moves vd by a charge that the photocurrent does not have to remove, the gates drift apart at a rate referred to vd, and the clamp holds vd up until the step.
+The crossing is the step's time plus the fall from vd after the kick to the sampled level less the drop, plus the delay, and the code is counted with the mode's floor of 3.
+
+| Block run | Deck | Gives |
+|---|---|---|
+| reset, sample and step in the dark, and at 2 nA, 20 nA and 2 uA | reset_az.spice | the soft reset's law and feedthrough, vd's sampled level, the kick into vd at the ref fall, the clamp level |
+| charge ramp of 60 nA from after the step | reset_az.spice | CD against vd, with the comparator integrating |
+| vd driven through 10 kOhm at the mid-scale slope and at twice it | comparator_az.spice | k1 and k2, the gate kick on g1 with vd stiff, the drop and the delay from the two trips |
+| vd held at its sampled level for 55 us | comparator_az.spice | the drift of g1 - g2, with gmin 1000 times below its default |
+| node held at VD0 and 0.35 V after a sample and a step | leakage_az.spice | the node's current in the dark, the photodiode's apart |
+
+Every one of these decks, and the whole-channel frame of `frame_az.spice`, puts the channel first and its bias reference second.
+ngspice draws the kit's mismatch in the order of the instances, so a given seed gives the same channel in every deck.
+This was checked by reading the auto-zero level and the stored gate of seeds 1 and 2 in the reset deck and in the frame (0.5945 against 0.5941 V and 0.50617 against 0.50617 V for seed 1), and the frames of seeds 1 to 3 repeat the crossings of mismatch_az's samples 1 to 3 less a fixed 1.58 cycles, the difference of their two photocurrents.
+The model's whole-pixel FPN is therefore compared with the whole channel's over the very same 16 samples, by `fpn_agreement_az`.
+
+Three things went wrong in the first cut of the block runs.
+The first comparator deck approached the trip fast and then ramped at the mid-scale slope from 25 mV above it, as the offset row's bench does, and gave a delay of -938 ns at tt, because the stored gate and the gain stage were still settling from the fast approach when vd reached the trip.
+vd now falls at the pixel's own slope from before the sample to past the trip, and at twice that slope in a second run, and the two trips part the drop from the delay (169 ns at tt).
+The extracted comparator_az is flat, so its preamplifier's inner nets are `xpre_g1` and not `xpre.g1`, and the model's decks write `@preamp@g1`, which the deck writer fills in from the netlist it includes.
+ngspice keeps a `let` vector in the plot where it was made, so a value made after one `tran` is gone after the next; the decks pass such values on as `set` variables.
+
+### The model against the transistors
+
+Every figure here is from the CI run at 6638d27 unless another run is named; the blocks are extracted in every run.
+
+| Figure | Model | Transistors | Run |
+|---|---|---|---|
+| Mid-scale crossing at tt, the model's own photocurrent (2.159 nA) | 126.50 cycles, code 128 | 126.73 cycles, code 128 | agreement_az |
+| Full-scale charge at tt | 276.4 fC | 273 fC, from a frames_az run at tt | agreement_az |
+| Whole-pixel FPN at half scale, ss_cold, the same 16 samples | 0.0308 % | 0.0291 % (0.0325 % over 30 samples in fpn_channel) | fpn_agreement_az |
+| Static ground sensitivity at ss_cold, 30 mV held | -0.225 LSB/mV, from the step's law alone | -0.234 LSB/mV, one channel on its own ground | model_az, terms |
+
+The two FPN figures differ by 5.7 % against the row's 30 %, and the 16 samples' crossings correlate by 0.60, with the largest difference of one sample's deviation 0.12 cycles.
+The model's terms at ss_cold (model_az, sigma of 60 samples, read from the samples' logs) are 0.0247 % from the comparator (residual offset, delay and drift), 0.0133 % from k2 / k1, 0.0306 % from the kicks, 0.0360 % from CD, 0.0002 % from the reset and 0.000001 % from the dark current, and 0.0352 % together.
+The comparator's term misses the mode's stretch of 0.02 %, and so does the whole channel's.
+CD's term is the largest, and it is partly cancelled by the kick's, because a larger node takes the same kick charge as a smaller move.
+
+The drift that the block run reads, 0.15 mV over a frame at ss_cold (mean of 60 samples), is 20 times the gate_drift row's 0.0066 mV at ff_hot.
+The block run reads g1 - g2 from 5 us to 55 us after the step, while the row's bench reads it from 10 us after az falls over 255 us, so the block's window still holds the gates' settling after the step.
+It moves the mid-scale code by about 0.03 LSB, and its spread is inside the comparator's term; the window was not moved.
+
+### Ground terms
+
+`terms` (tomtick_az, every corner, model/ground.py) runs one channel of each mode with its own ground driven by a source, held at 30 mV from the start and stepped to 0 after the sample, with the decks at reltol 1e-4 so that a crossing is resolved to about a nanosecond.
+Both terms were linear to 64 mV and did not depend on when the step came (steps 8 us and 40 us after the gate's fall at tt, run while working).
+
+| Corner | Specified, static | Specified, dynamic | Auto-zero, static | Auto-zero, dynamic | 30 mV step, auto-zero (row, at most 0.5 LSB) |
+|---|---|---|---|---|---|
+| tt | +0.0175 | +0.1105 | -0.2097 | -0.0014 | 0.041 LSB |
+| ss_cold | +0.0183 | +0.1243 | -0.2345 | +0.0002 | 0.007 LSB |
+| ff_hot | +0.0179 | +0.0970 | -0.1851 | -0.0018 | 0.053 LSB |
+| ff_hot_rc_high | +0.0205 | +0.1217 | -0.2322 | -0.0014 | 0.042 LSB |
+| tt_1v62 | +0.0173 | +0.1105 | -0.2097 | -0.0007 | 0.020 LSB |
+
+Sensitivities are in LSB a mV of the channel's ground above the bench's, at the mode's mid-scale photocurrent (CI run at 6638d27).
+A ground held 30 mV high moves the auto-zero mid-scale code by -5.6 to -7.0 LSB (4.3 to 5.4 % of it) and the specified one by +0.5 to +0.6 LSB; a 30 mV step during integration moves the specified one by 2.9 to 3.7 LSB and the auto-zero one by at most 0.05 LSB.
+Each auto-zero channel draws 5.3 to 8.0 uA from the start of the frame until az falls, because the auto-zero level's replica is on, against 2.9 to 3.1 uA while it integrates, and 1.8 to 2.6 nA asleep; the specified channel draws 2.4 to 2.6 uA awake and 0.6 to 3.7 nA asleep.
+
+### Full arrays
+
+`make arrays` puts the 22 x 22 matrix on a metal5 grid, one line along every row and column fed from all four edges, and a row of 1024 channels on a metal5 bus fed from both ends, at the channel's drawn pitch, and steps a frame one clock period at a time with each channel's current from the terms above.
+Until the sample each channel also returns its photocurrent through the ground, since the reset switch feeds it from the drain line; after that it circulates through CD.
+Metal5 has the kit's lowest sheet resistance (28.5 mOhm/sq typical) and the channel leaves it free.
+The figures below are from `make arrays` on the ground terms of the CI run at 6638d27, with the model as committed after it.
+
+| Array | Mode | Static shading, flat field | Dynamic droop, bright bar | Width for 1 % and 0.5 LSB |
+|---|---|---|---|---|
+| 22 x 22, 1.6 um lines | specified | at most 0.002 % | at most 0.006 LSB | 0.02 um, the minimum width binds |
+| 22 x 22, 1.6 um lines | auto-zero | 0.032 to 0.073 % | 0.000 LSB | 0.12 um, the minimum width binds |
+| 1024 row | specified | 0.02 to 0.03 % at 338 um | 0.05 to 0.08 LSB at 338 um | 30 to 55 um, set by the droop |
+| 1024 row | auto-zero | 0.44 to 1.00 % at 338 um | 0.001 LSB | 149 to 338 um, set by the shading, widest at ff_hot_rc_high |
+
+A grid fed from its edges is easy for both modes.
+A row fed from its ends is not: the auto-zero mode's static shading needs up to 338 um of metal5, four times what a row of channels leaves (80.55 um), so a row of 1024 needs its ground fed at more points, and the shading falls with the square of the fed length (feeds every 256 channels would need a sixteenth of the width).
+The specified mode's bus is set by its droop and fits.
+
+The first cut of the array model took the eight-channel bench's return from an analytic copy of the kit resistor's law, which read 3962 Ohm at ss_cold against 3628 Ohm from an op run of the resistor in the kit's corner, and it scaled each channel's terms by its code over the block run's code_mid, while the block run's photocurrent is that of ideal code 128.
+The return is now an op run at each corner (`benches/model/column_return.spice`), and the terms scale with the ideal code over 128.
+It also left out the photocurrent that the reset switch returns through the ground until the sample, which is the static term that the column array record traces at ss_cold.
+
+### Temporal noise
+
+`terms` also estimates each mode's temporal noise at half scale, in mV rms on vd (CI run at 6638d27, extracted).
+
+| Corner | Specified: reset kTC, comparator, total | Auto-zero: gates' kTC, stored gate, comparator, total |
+|---|---|---|
+| tt | 0.083, 0.246, 0.260 mV (0.033 LSB) | 0.179, 0.528, 0.539, 0.775 mV (0.165 LSB) |
+| ss_cold | 0.074, 0.208, 0.221 mV (0.036 LSB) | 0.155, 0.229, 0.450, 0.528 mV (0.112 LSB) |
+| ff_hot | 0.091, 0.288, 0.302 mV (0.031 LSB) | 0.210, 0.650, 0.637, 0.934 mV (0.200 LSB) |
+
+The specified reset term is the soft reset's kT / 2CD, and both comparator terms are `.noise` from 1 Hz to 10 MHz referred to the input.
+The auto-zero mode samples the reset's kTC away, and its sampled terms come from `.noise` at the moment az falls, integrated to 100 GHz, which gives 0.85 to 0.87 of kT/C on g1 - g2 and 1.05 on p2.
+The gates' kTC (0.15 to 0.21 mV) is what the plan budgeted (about 0.25 mV); the stored gate, which sits inside the auto-zero loop at about 16 times its own kT/C, and the comparator's wider band add the rest, so the mode's temporal noise is 2 to 3 times the specified mode's, at 0.11 to 0.20 LSB.
+Photon shot noise is not in these figures.
