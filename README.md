@@ -244,7 +244,8 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last whole run on a clean clone with an empty HOME, at commit 8ce354c, took 1184 s on 8 cores (the one before it, at bb707df, 1504 s); every configuration but tomtick_az ended `SIGNOFF PASS`, and tomtick_az failed only on the array bench, whose sequence check counted a channel that sleeps on its first crossing while cross chatters after it. The check now takes the sleep lag from the first crossing (commit b1c175c), and that bench alone was rerun on the same clone; the whole CI was not run again after it.
+Its last whole run on a clean clone with an empty HOME, at commit 09b3dce, took 1329 s on 8 cores; the run at 6638d27, whose figures the results tables give, took 1476 s while another job used two to three of the cores, and the two runs gave the same figure for every row.
+Both ended with every configuration `SIGNOFF PASS` but tomtick_az, which ended `SIGNOFF OPEN` on its latch-clear fault alone (on the pending list).
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
