@@ -104,14 +104,16 @@ echo "trip_seconds_fast = $&trip_seconds_fast"
 
 * Drift of the gates
 * vd holds at its sampled level, so the preamplifier stays clipped as in a
-* dark frame, and g1 - g2 is read 5 us and 55 us after the step.
-alter @vin[pwl] = [ 0 $&start 60u $&start ]
-tran 20n 60u 0 100n
-meas tran g1_start find v(xdut.xcomp.@preamp@g1) at=7u
-meas tran g2_start find v(xdut.xcomp.@preamp@g2) at=7u
-meas tran g1_end find v(xdut.xcomp.@preamp@g1) at=57u
-meas tran g2_end find v(xdut.xcomp.@preamp@g2) at=57u
-let drift = ((g1_end - g2_end) - (g1_start - g2_start)) / 50u
+* dark frame. The gates settle for tens of microseconds after the step,
+* which the trips above hold, so the drift is read from 55 us to 250 us
+* after it.
+alter @vin[pwl] = [ 0 $&start 255u $&start ]
+tran 20n 255u 0 200n
+meas tran g1_start find v(xdut.xcomp.@preamp@g1) at=57u
+meas tran g2_start find v(xdut.xcomp.@preamp@g2) at=57u
+meas tran g1_end find v(xdut.xcomp.@preamp@g1) at=252u
+meas tran g2_end find v(xdut.xcomp.@preamp@g2) at=252u
+let drift = ((g1_end - g2_end) - (g1_start - g2_start)) / 195u
 echo "gate_drift_v_per_s = $&drift"
 .endc
 .end

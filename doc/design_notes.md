@@ -404,7 +404,7 @@ The crossing is the step's time plus the fall from vd after the kick to the samp
 | reset, sample and step in the dark, and at 2 nA, 20 nA and 2 uA | reset_az.spice | the soft reset's law and feedthrough, vd's sampled level, the kick into vd at the ref fall, the clamp level |
 | charge ramp of 60 nA from after the step | reset_az.spice | CD against vd, with the comparator integrating |
 | vd driven through 10 kOhm at the mid-scale slope and at twice it | comparator_az.spice | k1 and k2, the gate kick on g1 with vd stiff, the drop and the delay from the two trips |
-| vd held at its sampled level for 55 us | comparator_az.spice | the drift of g1 - g2, with gmin 1000 times below its default |
+| vd held at its sampled level for 250 us after the step | comparator_az.spice | the drift of g1 - g2 once the gates have settled, with gmin 1000 times below its default |
 | node held at VD0 and 0.35 V after a sample and a step | leakage_az.spice | the node's current in the dark, the photodiode's apart |
 
 Every one of these decks, and the whole-channel frame of `frame_az.spice`, puts the channel first and its bias reference second.
@@ -434,9 +434,10 @@ The model's terms at ss_cold (model_az, sigma of 60 samples, read from the sampl
 The comparator's term misses the mode's stretch of 0.02 %, and so does the whole channel's.
 CD's term is the largest, and it is partly cancelled by the kick's, because a larger node takes the same kick charge as a smaller move.
 
-The drift that the block run reads, 0.15 mV over a frame at ss_cold (mean of 60 samples), is 20 times the gate_drift row's 0.0066 mV at ff_hot.
-The block run reads g1 - g2 from 5 us to 55 us after the step, while the row's bench reads it from 10 us after az falls over 255 us, so the block's window still holds the gates' settling after the step.
-It moves the mid-scale code by about 0.03 LSB, and its spread is inside the comparator's term; the window was not moved.
+The first drift window read g1 - g2 from 5 us to 55 us after the step and gave 0.15 mV a frame at ss_cold (mean of the 60 samples of the CI run at 6638d27), 20 times the gate_drift row's 0.0066 mV at ff_hot.
+On the nominal channel at ss_cold that window gave -0.31 V/s and the window from 55 us to 250 us +0.012 V/s, so most of it was the gates settling after the step, which the trip runs already hold.
+The drift is now read from 55 us to 250 us after the step.
+The comparator's term above was taken with the first window; in it the drift's share was under 0.01 LSB.
 
 ### Ground terms
 
