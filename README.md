@@ -54,7 +54,7 @@ The channel cell `channel_az` places the reset switch, the integration capacitor
 
 ## Results
 
-Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 6638d27, which ran the six configurations in `signoff/` whole.
+Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 88b36e1, which ran the six configurations in `signoff/` whole.
 The comparator, the reset switch and the integration capacitor are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -92,7 +92,7 @@ The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 u
 
 ### Auto-zero mode
 
-Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 6638d27.
+Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 88b36e1.
 Every block of the mode is drawn, and each row simulates the auto-zero comparator, the clamp, the reset switch and the integration capacitor from their own extracted layouts (netlist "extracted"); the wiring between the blocks is in the channel_az configuration's row below.
 
 | Row | Limit | Figure | Corner | Source | Bench |
@@ -122,10 +122,10 @@ Every block of the mode is drawn, and each row simulates the auto-zero comparato
 | powerdown_current | at most 100 nA | 1.93 nA | ff_hot | extracted | powerdown_az |
 | droop | at most 0.5 LSB | 0.0001 LSB (specified mode 4.82 LSB) | tt | extracted | array |
 | array_ground_swing | at least 30 mV | 64.6 mV (auto-zero mode 81.2 mV) | tt | extracted | array |
-| fpn_comparator | at most 0.5 % | 0.0247 %, sigma of 60 samples | ss_cold | model on extracted block runs | model_az |
-| fpn_comparator_stretch | at most 0.02 % (stretch) | 0.0247 %, missed | ss_cold | model | model_az |
+| fpn_comparator | at most 0.5 % | 0.0248 %, sigma of 60 samples | ss_cold | model on extracted block runs | model_az |
+| fpn_comparator_stretch | at most 0.02 % (stretch) | 0.0248 %, missed | ss_cold | model | model_az |
 | model_agreement | at most 2 codes | 0 codes (model and transistors 128; crossings 126.50 and 126.73 cycles) | tt | model and extracted | agreement_az |
-| fpn_model_agreement | at most 30 % | 5.7 % (model 0.0308 %, whole channel 0.0291 %, the same 16 samples) | ss_cold | model and extracted | fpn_agreement_az |
+| fpn_model_agreement | at most 30 % | 10.2 % (model 0.0308 %, whole channel 0.0280 %, the same 16 samples) | ss_cold | model and extracted | fpn_agreement_az |
 | ground_step | at most 0.5 LSB | 0.053 LSB (0.007 to 0.053 over the corners) | worst at ff_hot | extracted block runs | terms |
 
 The drawn blocks' own configurations in the same CI run ended `SIGNOFF PASS`.
@@ -139,7 +139,7 @@ The smallest code is 3, because the control ignores crossings until the step.
 The eight-channel array was rerun at its four corners on the drawn blocks with the model's column beside it, and is recorded in `doc/array.md` with the path of its droop.
 The mode's model, its ground terms, its full arrays and both modes' temporal noise are described in the design notes ("Model of the auto-zero mode").
 
-The two modes side by side, each from the run named (terms and model_az in the CI run at 6638d27; the arrays from `make arrays` on that run's terms; array8 as in the column array record):
+The two modes side by side, each from the run named (terms and model_az in the CI run at 88b36e1; the arrays from `make arrays` on that run's terms; array8 as in the column array record):
 
 | Figure | Specified mode | Auto-zero mode |
 |---|---|---|
@@ -149,7 +149,7 @@ The two modes side by side, each from the run named (terms and model_az in the C
 | Droop, three channels a mode, tt | 4.82 LSB (array, extracted) | 0.0001 LSB (array, extracted) |
 | Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, extracted) |
 | Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
-| Model's FPN terms at half scale, ss_cold, 60 samples | comparator 0.130 % (model); reset 0.145 %, CD 0.028 %, all 0.209 % (model, run at 5d22506) | comparator 0.0247 %, k2 / k1 0.0133 %, kicks 0.0306 %, CD 0.0360 %, reset 0.0002 %, all 0.0352 % (model_az) |
+| Model's FPN terms at half scale, ss_cold, 60 samples | comparator 0.130 % (model); reset 0.145 %, CD 0.028 %, all 0.209 % (model, run at 5d22506) | comparator 0.0248 %, k2 / k1 0.0133 %, kicks 0.0306 %, CD 0.0360 %, reset 0.0002 %, all 0.0352 % (model_az) |
 | Ground held 30 mV high, mid-scale code move | +0.52 to +0.61 LSB (terms, five corners) | -5.6 to -7.0 LSB, 4.3 to 5.4 % (terms, five corners) |
 | Ground stepped 30 mV during integration | 2.9 to 3.7 LSB (terms) | 0.007 to 0.053 LSB (terms) |
 | Temporal noise at half scale, tt | 0.260 mV rms, 0.033 LSB (reset kTC 0.083, comparator 0.246 mV; terms) | 0.775 mV rms, 0.165 LSB (gates' kTC 0.179, stored gate 0.528, comparator 0.539 mV; terms) |
@@ -244,7 +244,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last whole run on a clean clone with an empty HOME, at commit 09b3dce, took 1329 s on 8 cores; the run at 6638d27, whose figures the results tables give, took 1476 s while another job used two to three of the cores, and the two runs gave the same figure for every row.
+Its last whole run on a clean clone with an empty HOME, at commit 88b36e1, whose figures the results tables give, took 1089 s on 8 cores; the run before it at 6638d27 took 1476 s while another job used two to three of the cores, and every row but the auto-zero model's three (fpn_comparator, its stretch and fpn_model_agreement, moved by the drift window of the design notes) gave the same figure.
 Both ended with every configuration `SIGNOFF PASS` but tomtick_az, which ended `SIGNOFF OPEN` on its latch-clear fault alone (on the pending list).
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.

@@ -420,24 +420,25 @@ ngspice keeps a `let` vector in the plot where it was made, so a value made afte
 
 ### The model against the transistors
 
-Every figure here is from the CI run at 6638d27 unless another run is named; the blocks are extracted in every run.
+Every figure here is from the CI run at 88b36e1 unless another run is named; the blocks are extracted in every run.
 
 | Figure | Model | Transistors | Run |
 |---|---|---|---|
 | Mid-scale crossing at tt, the model's own photocurrent (2.159 nA) | 126.50 cycles, code 128 | 126.73 cycles, code 128 | agreement_az |
 | Full-scale charge at tt | 276.4 fC | 273 fC, from a frames_az run at tt | agreement_az |
-| Whole-pixel FPN at half scale, ss_cold, the same 16 samples | 0.0308 % | 0.0291 % (0.0325 % over 30 samples in fpn_channel) | fpn_agreement_az |
+| Whole-pixel FPN at half scale, ss_cold, the same 16 samples, at the model's mid-scale photocurrent of 2.440 nA | 0.0308 % | 0.0280 % (0.0325 % over 30 samples in fpn_channel) | fpn_agreement_az |
 | Static ground sensitivity at ss_cold, 30 mV held | -0.225 LSB/mV, from the step's law alone | -0.234 LSB/mV, one channel on its own ground | model_az, terms |
 
-The two FPN figures differ by 5.7 % against the row's 30 %, and the 16 samples' crossings correlate by 0.60, with the largest difference of one sample's deviation 0.12 cycles.
-The model's terms at ss_cold (model_az, sigma of 60 samples, read from the samples' logs) are 0.0247 % from the comparator (residual offset, delay and drift), 0.0133 % from k2 / k1, 0.0306 % from the kicks, 0.0360 % from CD, 0.0002 % from the reset and 0.000001 % from the dark current, and 0.0352 % together.
+The two FPN figures differ by 10.2 % against the row's 30 %, and the 16 samples' crossings correlate by 0.61, with the largest difference of one sample's deviation 0.11 cycles.
+In the CI run at 6638d27, with the first drift window below, the same figures were 0.0308 % against 0.0291 % (5.7 %); the channel's frames run at the nominal model's mid-scale photocurrent, which moves with the drift, and no other input of that bench changed between the two runs.
+The model's terms at ss_cold (model_az, sigma of 60 samples, read from the samples' logs) are 0.0248 % from the comparator (residual offset, delay and drift), 0.0133 % from k2 / k1, 0.0306 % from the kicks, 0.0360 % from CD, 0.0002 % from the reset and 0.000001 % from the dark current, and 0.0352 % together.
 The comparator's term misses the mode's stretch of 0.02 %, and so does the whole channel's.
 CD's term is the largest, and it is partly cancelled by the kick's, because a larger node takes the same kick charge as a smaller move.
 
 The first drift window read g1 - g2 from 5 us to 55 us after the step and gave 0.15 mV a frame at ss_cold (mean of the 60 samples of the CI run at 6638d27), 20 times the gate_drift row's 0.0066 mV at ff_hot.
 On the nominal channel at ss_cold that window gave -0.31 V/s and the window from 55 us to 250 us +0.012 V/s, so most of it was the gates settling after the step, which the trip runs already hold.
 The drift is now read from 55 us to 250 us after the step.
-The comparator's term above was taken with the first window; in it the drift's share was under 0.01 LSB.
+With it the 60 samples' drift at ss_cold is -0.0073 mV a frame on average, with a sigma of 0.030 mV (model_az, CI run at 88b36e1), and the comparator's term went from 0.0247 % with the first window (CI run at 6638d27) to 0.0248 %.
 
 ### Ground terms
 
@@ -452,7 +453,7 @@ Both terms were linear to 64 mV and did not depend on when the step came (steps 
 | ff_hot_rc_high | +0.0205 | +0.1217 | -0.2322 | -0.0014 | 0.042 LSB |
 | tt_1v62 | +0.0173 | +0.1105 | -0.2097 | -0.0007 | 0.020 LSB |
 
-Sensitivities are in LSB a mV of the channel's ground above the bench's, at the mode's mid-scale photocurrent (CI run at 6638d27).
+Sensitivities are in LSB a mV of the channel's ground above the bench's, at the mode's mid-scale photocurrent (CI run at 88b36e1; the run at 6638d27 gave the same figures).
 A ground held 30 mV high moves the auto-zero mid-scale code by -5.6 to -7.0 LSB (4.3 to 5.4 % of it) and the specified one by +0.5 to +0.6 LSB; a 30 mV step during integration moves the specified one by 2.9 to 3.7 LSB and the auto-zero one by at most 0.05 LSB.
 Each auto-zero channel draws 5.3 to 8.0 uA from the start of the frame until az falls, because the auto-zero level's replica is on, against 2.9 to 3.1 uA while it integrates, and 1.8 to 2.6 nA asleep; the specified channel draws 2.4 to 2.6 uA awake and 0.6 to 3.7 nA asleep.
 
@@ -461,7 +462,7 @@ Each auto-zero channel draws 5.3 to 8.0 uA from the start of the frame until az 
 `make arrays` puts the 22 x 22 matrix on a metal5 grid, one line along every row and column fed from all four edges, and a row of 1024 channels on a metal5 bus fed from both ends, at the channel's drawn pitch, and steps a frame one clock period at a time with each channel's current from the terms above.
 Until the sample each channel also returns its photocurrent through the ground, since the reset switch feeds it from the drain line; after that it circulates through CD.
 Metal5 has the kit's lowest sheet resistance (28.5 mOhm/sq typical) and the channel leaves it free.
-The figures below are from `make arrays` on the ground terms of the CI run at 6638d27, with the model as committed after it.
+The figures below are from `make arrays` on the ground terms of the CI run at 88b36e1 (the same as those of the run at 6638d27).
 
 | Array | Mode | Static shading, flat field | Dynamic droop, bright bar | Width for 1 % and 0.5 LSB |
 |---|---|---|---|---|
@@ -480,7 +481,7 @@ It also left out the photocurrent that the reset switch returns through the grou
 
 ### Temporal noise
 
-`terms` also estimates each mode's temporal noise at half scale, in mV rms on vd (CI run at 6638d27, extracted).
+`terms` also estimates each mode's temporal noise at half scale, in mV rms on vd (CI run at 88b36e1, extracted; the run at 6638d27 gave the same figures).
 
 | Corner | Specified: reset kTC, comparator, total | Auto-zero: gates' kTC, stored gate, comparator, total |
 |---|---|---|
