@@ -2,7 +2,6 @@
 """Model against transistors: whole-channel frames at mid-scale and four more photocurrents."""
 
 import json
-import sys
 from pathlib import Path
 
 import blocks
@@ -51,21 +50,20 @@ def main():
         "others": [{"target": target, "photocurrent": current, "model_code": model, "transistor_code": transistor}
                    for target, current, model, transistor in others],
         "nominal": pixel_to_dict(pixel)}, indent=1))
-    print(f"code_error = {abs(held - predicted)}")
-    print(f"model_code = {predicted}")
-    print(f"model_continuous_code = {continuous_code(pixel, photocurrent):.6g}")
-    print(f"transistor_code = {held}")
-    print(f"photocurrent_na = {photocurrent * 1e9:.6g}")
-    print(f"qfs_fc = {photocurrent * HALF_SCALE / pixel.fclk * 1e15:.6g}")
+    figures = {
+        "code_error": abs(held - predicted),
+        "model_code": predicted,
+        "model_continuous_code": continuous_code(pixel, photocurrent),
+        "transistor_code": held,
+        "photocurrent_na": photocurrent * 1e9,
+        "qfs_fc": photocurrent * HALF_SCALE / pixel.fclk * 1e15,
+    }
     for target, current, model, transistor in others:
-        print(f"model_code_{target} = {model}")
-        print(f"transistor_code_{target} = {transistor}")
-    print(f"worst_code_error = {worst}")
+        figures[f"model_code_{target}"] = model
+        figures[f"transistor_code_{target}"] = transistor
+    figures["worst_code_error"] = worst
+    blocks.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, PixelError, OSError) as error:
-        print(f"agreement: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_command("agreement", main)

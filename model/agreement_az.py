@@ -2,7 +2,6 @@
 """Auto-zero model against transistors: one mid-scale frame of the whole channel."""
 
 import json
-import sys
 from pathlib import Path
 
 import blocks
@@ -40,19 +39,17 @@ def main():
     (folder / "pixel.json").write_text(json.dumps({
         "photocurrent": photocurrent, "model_code": predicted, "transistor_code": held,
         "nominal": pixel_to_dict(pixel)}, indent=1))
-    print(f"code_error = {abs(held - predicted)}")
-    print(f"model_code = {predicted}")
-    print(f"model_continuous_code = {continuous_code(pixel, photocurrent):.6g}")
-    print(f"model_crossing_cycles = {crossing_time(pixel, photocurrent) * pixel.fclk:.6g}")
-    print(f"transistor_code = {held}")
-    print(f"transistor_crossing_cycles = {transistors['transistor_crossing_cycles']:.6g}")
-    print(f"photocurrent_na = {photocurrent * 1e9:.6g}")
-    print(f"qfs_fc = {photocurrent * HALF_SCALE / pixel.fclk * 1e15:.6g}")
+    blocks.print_figures({
+        "code_error": abs(held - predicted),
+        "model_code": predicted,
+        "model_continuous_code": continuous_code(pixel, photocurrent),
+        "model_crossing_cycles": crossing_time(pixel, photocurrent) * pixel.fclk,
+        "transistor_code": held,
+        "transistor_crossing_cycles": transistors["transistor_crossing_cycles"],
+        "photocurrent_na": photocurrent * 1e9,
+        "qfs_fc": photocurrent * HALF_SCALE / pixel.fclk * 1e15,
+    })
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, PixelError, OSError) as error:
-        print(f"agreement_az: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_command("agreement_az", main)

@@ -3,10 +3,11 @@
 import math
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from pixel import AutoZeroPixel, Pixel, fit_soft_reset, node_from_ramp
+from pixel import AutoZeroPixel, Pixel, PixelError, fit_soft_reset, node_from_ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -29,6 +30,26 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 class BlockRunError(RuntimeError):
     """A block run failed, or its output lacks a figure or holds a garbled one."""
+
+
+# The commands' output, as signoff reads it
+
+def print_figures(figures):
+    """Prints each figure as `name = value`; a figure that is not finite fails before anything is printed."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise PixelError(f"{name} = {value} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_command(name, main):
+    """Runs a command's main; a failed block run or a bad figure ends it with status 1 and the reason."""
+    try:
+        main()
+    except (BlockRunError, PixelError, OSError, KeyError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # Reading ngspice output
@@ -144,6 +165,26 @@ VREF = 0.3
 FCLK = 1e6
 
 
+def reset_and_node(figures):
+    """The soft reset and the node's CD(v) and dark current, from the reset and leakage decks' figures.
+
+    Both modes share this pixel stack. The holding sources' currents are
+    negative when they feed the node. The node's dark current is the
+    channel's and the photodiode's together, since the leakage deck holds the
+    two apart.
+    """
+    low, high = RESET_CURRENTS
+    soft_reset = fit_soft_reset(figures["end_dark_v"], (low, figures["end_low_v"]), (high, figures["end_high_v"]),
+                                feedthrough=figures["end_dark_v"] - figures["open_dark_v"])
+    node = node_from_ramp([figures[f"ramp_level_{index}"] for index in range(RAMP_LEVELS)],
+                          [figures[f"ramp_time_{index}"] for index in range(RAMP_LEVELS)],
+                          RAMP_CURRENT,
+                          [LEAKAGE_LOW, figures["open_dark_v"]],
+                          [-(figures["node_low_a"] + figures["dark_low_a"]),
+                           -(figures["node_high_a"] + figures["dark_high_a"])])
+    return soft_reset, node
+
+
 @dataclass(frozen=True)
 class Measured:
     pixel: Pixel
@@ -186,19 +227,7 @@ def measure(header, netlist, folder, noise=True):
                                            {"threshold": comparator["threshold_v"]}, channel=None),
                                 ["input_noise_v", "output_noise_v"]))
 
-    soft_reset = fit_soft_reset(reset["end_dark_v"], (low, reset["end_low_v"]), (high, reset["end_high_v"]),
-                                feedthrough=reset["end_dark_v"] - reset["open_dark_v"])
-
-    # The holding sources' currents are negative when they feed the node. The
-    # node's dark current is the channel's and the photodiode's together, since
-    # the leakage deck holds the two apart.
-    node = node_from_ramp([reset[f"ramp_level_{index}"] for index in range(RAMP_LEVELS)],
-                          [reset[f"ramp_time_{index}"] for index in range(RAMP_LEVELS)],
-                          RAMP_CURRENT,
-                          [LEAKAGE_LOW, reset["open_dark_v"]],
-                          [-(leakage["node_low_a"] + leakage["dark_low_a"]),
-                           -(leakage["node_high_a"] + leakage["dark_high_a"])])
-
+    soft_reset, node = reset_and_node({**reset, **leakage})
     pixel = Pixel(reset=soft_reset, node=node, threshold=comparator["threshold_v"],
                   delay=comparator["delay_s"], fclk=FCLK)
     return Measured(pixel=pixel, figures=figures)
@@ -267,15 +296,7 @@ def auto_zero_pixel(figures):
     The comparator run drives vd, so its trip is the step through the
     couplings plus the residual offset, and the kick is the channel's own.
     """
-    low, high = RESET_CURRENTS
-    soft_reset = fit_soft_reset(figures["end_dark_v"], (low, figures["end_low_v"]), (high, figures["end_high_v"]),
-                                feedthrough=figures["end_dark_v"] - figures["open_dark_v"])
-    node = node_from_ramp([figures[f"ramp_level_{index}"] for index in range(RAMP_LEVELS)],
-                          [figures[f"ramp_time_{index}"] for index in range(RAMP_LEVELS)],
-                          RAMP_CURRENT,
-                          [LEAKAGE_LOW, figures["open_dark_v"]],
-                          [-(figures["node_low_a"] + figures["dark_low_a"]),
-                           -(figures["node_high_a"] + figures["dark_high_a"])])
+    soft_reset, node = reset_and_node(figures)
     coupling_input = figures["coupling_input"]
     if not 0 < coupling_input <= 1 or not 0 < figures["coupling_reference"] <= 1:
         raise BlockRunError(f"couplings k1 = {coupling_input:.4f} and k2 = {figures['coupling_reference']:.4f} "

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Auto-zero model's whole-pixel FPN against the whole channel's, over the same mismatch samples."""
 
-import math
-import os
 import re
-import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -89,15 +85,8 @@ def main():
 
     figures = {"samples": len(pixels), "photocurrent_mid_na": photocurrent * 1e9,
                **compare(nominal, pixels, crossings, photocurrent)}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise PixelError(f"{name} = {value} is not finite")
-        print(f"{name} = {value:.6g}")
+    blocks.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, PixelError, OSError) as error:
-        print(f"fpn_agreement_az: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_command("fpn_agreement_az", main)

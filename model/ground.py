@@ -1,16 +1,10 @@
-#!/usr/bin/env python3
 """Ground sensitivity and ground current of one channel, in either mode, from block runs."""
 
-import argparse
-import json
 import math
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import blocks
-from fpn import environment
 from pixel import COUNT_OFFSET, HALF_SCALE
 
 FCLK = 1e6
@@ -104,33 +98,3 @@ def measure(header, netlist, folder, mode):
     }
     path = blocks.write_deck(setting.deck, folder, header, netlist, params, channel=setting.channel)
     return ground_terms(blocks.run_deck(path, NAMES))
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=sorted(MODES), required=True)
-    options = parser.parse_args(arguments)
-
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-
-    figures = measure(header, netlist, folder / "ground", options.mode)
-    (folder / "ground.json").write_text(json.dumps({
-        "mode": options.mode,
-        "corner": corner,
-        "fclk_hz": FCLK,
-        "qfs_c": MODES[options.mode].qfs,
-        **figures,
-    }, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, OSError) as error:
-        print(f"ground: error: {error}", file=sys.stderr)
-        sys.exit(1)

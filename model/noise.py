@@ -1,17 +1,11 @@
-#!/usr/bin/env python3
 """Temporal noise of one channel at half scale, in either mode, estimated from block runs."""
 
-import argparse
-import json
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 import blocks
-from fpn import environment
-from ground import FCLK, MODES, finite_figures, mid_scale_photocurrent
+from ground import MODES, finite_figures, mid_scale_photocurrent
 from pixel import HALF_SCALE, PixelError
 
 BOLTZMANN = 1.380649e-23
@@ -212,32 +206,3 @@ def measure(header, netlist, folder, mode):
     if mode == "auto_zero":
         return measure_auto_zero(header, netlist, folder)
     raise blocks.BlockRunError(f"unknown mode {mode!r}, expected one of {', '.join(MODES)}")
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=sorted(MODES), required=True)
-    options = parser.parse_args(arguments)
-
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-
-    figures = measure(header, netlist, folder / "noise", options.mode)
-    (folder / "noise.json").write_text(json.dumps({
-        "mode": options.mode,
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "fclk_hz": FCLK,
-        "qfs_c": MODES[options.mode].qfs,
-        **figures,
-    }, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, PixelError, OSError) as error:
-        print(f"noise: error: {error}", file=sys.stderr)
-        sys.exit(1)

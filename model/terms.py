@@ -2,16 +2,13 @@
 """Ground terms and temporal noise of both modes at one corner, from block runs."""
 
 import json
-import math
 import os
-import sys
 from pathlib import Path
 
 import blocks
 import ground
 import noise
 from fpn import environment
-from pixel import PixelError
 
 SUFFIXES = {"specified": "specified", "auto_zero": "az"}
 
@@ -39,15 +36,8 @@ def main():
         figures.update({f"{name}_{suffix}": value for name, value in {**ground_terms, **noise_terms}.items()})
         figures[f"ground_step_{suffix}_lsb"] = step_lsb(ground_terms)
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise PixelError(f"{name} = {value} is not finite")
-        print(f"{name} = {value:.6g}")
+    blocks.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockRunError, PixelError, OSError, KeyError) as error:
-        print(f"terms: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_command("terms", main)

@@ -120,13 +120,13 @@ def test_measure_passes_the_mode_photocurrent(monkeypatch, tmp_path):
         ground.measure("header", "netlist", tmp_path, "hard_reset")
 
 
-def test_main_fails_outside_signoff(tmp_path):
+def test_terms_fails_outside_signoff(tmp_path):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    for script in ("ground.py", "noise.py"):
-        result = subprocess.run([sys.executable, str(ROOT / "model" / script), "--mode", "auto_zero"],
-                                cwd=tmp_path, env=environment, capture_output=True, text=True)
-        assert result.returncode != 0
-        assert "SIGNOFF_HEADER" in result.stderr
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "terms.py")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "terms: error: SIGNOFF_HEADER" in result.stderr
 
 
 # kT/C

@@ -42,6 +42,29 @@ def test_garbled_output_fails(text, message):
         blocks.parse_figures(text, ["end_dark_v", "delay_s"])
 
 
+def test_figures_are_printed_as_signoff_reads_them(capsys):
+    blocks.print_figures({"code_error": 1, "qfs_fc": 276.41234, "delay_ns": -0.00012345678})
+    assert capsys.readouterr().out == "code_error = 1\nqfs_fc = 276.412\ndelay_ns = -0.000123457\n"
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_a_figure_that_is_not_finite_prints_nothing(capsys, bad):
+    with pytest.raises(pixel.PixelError, match="model_code = .* is not finite"):
+        blocks.print_figures({"code_error": 0, "model_code": bad})
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("error", [BlockRunError("no vector"), pixel.PixelError("no crossing"),
+                                   OSError("no deck"), KeyError("vd0")])
+def test_a_failed_command_ends_with_status_1(capsys, error):
+    def main():
+        raise error
+    with pytest.raises(SystemExit) as ended:
+        blocks.run_command("model_az", main)
+    assert ended.value.code == 1
+    assert capsys.readouterr().err.startswith("model_az: error: ")
+
+
 def test_photodiode_dark_current_removes_gmin():
     # 1 pS of gmin plus 0.2 fA, at 0.35 V and 1.1 V; the source current is negative.
     figures = {"open_dark_v": 1.1, "dark_high_a": -(1.1e-12 + 0.2e-15), "dark_low_a": -(0.35e-12 + 0.2e-15)}
