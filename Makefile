@@ -132,7 +132,10 @@ clean:
 # with --corner it holds every row at every corner given, code_mid_typical too.
 # doc/crossings.md says which rows apply at the crossings.
 CROSSINGS_CONFIG  := benches/crossings.toml
-CROSSINGS_CORNERS := ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS_TT      := tt_cold_1v62,tt_hot_1v62,tt_cold_1v98,tt_hot_1v98
+CROSSINGS_SS      := ss_cold,ss_hot_1v62,ss_cold_1v98,ss_hot_1v98
+CROSSINGS_FF      := ff_cold_1v62,ff_hot_1v62,ff_cold_1v98,ff_hot
+CROSSINGS_CORNERS := $(CROSSINGS_TT),$(CROSSINGS_SS),$(CROSSINGS_FF),ss_cold_rc_low,ff_hot_rc_high
 CROSSINGS_BENCHES := offset response swing frames powerdown
 CROSSINGS_FLAGS   ?=
 CROSSINGS_JOBS    ?= 4

@@ -57,6 +57,10 @@ Each finding below is a failing case that they could show, with the fix taken in
      - medium
      - The node is drawn short and narrow on the centre line, and each pair unit is two fingers around one drain, which halves its drain junction. The extracted wiring on the node is 6.3 fF.
      - response_time (ss_cold, 30 samples) on the extracted comparator, and the node's extracted capacitance in the design notes.
+   * - At ss, 1.98 V, 85 C, MIM high, the 192 light needed 271 cycles and read 255 like dark.
+     - high
+     - A reset switch of W 0.42 um, L 9.5 um ends the soft reset 0.12 V lower there.
+     - codes_monotonic at ss_hot_1v98; make crossings.
 
 Auto-zero mode
 --------------

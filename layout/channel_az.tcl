@@ -67,7 +67,7 @@ proc column {x y0 y1 {half 30}} {
 }
 
 # Floor plan
-# The lower row (clamp, reset switch, sink) stands on the vss rail, the
+# The lower row (clamp, sink, reset switch) stands on the vss rail, the
 # shared lines run above it, and the comparator hangs from the vdd rail. The
 # capacitor sits over the clamp and the lines. A side column left of the
 # comparator carries the clamp's vdd, vref and vd. MIM plates keep 1.2 um
@@ -113,8 +113,20 @@ place az_clamp xclamp $clamp_x $clamp_y
 set capacitor_x 1758
 set capacitor_y 1160
 place integration_cap xcap $capacitor_x $capacitor_y
-set reset_x 3006
-set reset_y 420
+
+# Reset switch right of the comparator's pd column, its guard ring on the
+# vss rail. The switch is 11.5 um long, so it only fits in the row's right
+# half, between the pd and cross columns.
+set reset_x 6300
+set reset_y 262
+set reset_half 1150
+foreach {net side} {pd left cross right} {
+    lassign [pin_at xcomp $net] x0 -> x1
+    if {($side eq "left" && $x1 + 100 > $reset_x - $reset_half)
+            || ($side eq "right" && $x0 - 100 < $reset_x + $reset_half + 100)} {
+        error "comparator pin $net over the reset switch"
+    }
+}
 place reset_switch xreset $reset_x $reset_y
 
 # Sink under the comparator's ibias pin, its drain stripe 438 units right
@@ -123,8 +135,8 @@ lassign [pin_at xcomp ibias] ibias_x0 -> ibias_x1
 set ibias_x [middle $ibias_x0 $ibias_x1]
 set sink_y 400
 set sink_x [expr {$ibias_x - 438}]
-if {$sink_x - 600 < $reset_x + 600} {
-    error "ibias pin over the reset switch"
+if {$sink_x - 600 < $capacitor_x + 1100} {
+    error "ibias pin over the capacitor's vss via"
 }
 set sink [draw::device nfet_01v8 w 2 l 4 nf 1 topc 1 botc 0 viagb 100]
 load channel_az
@@ -149,9 +161,10 @@ draw::rect metal1 $strap_x0 1000 $strap_x1 $height
 # vss straps take the widest gaps left between the lower row and the
 # comparator's pin columns
 proc straps {} {
-    global reset_x sink_x width margin
-    set taken [list [list 0 [expr {$reset_x + 600}]] \
+    global reset_x reset_half capacitor_x sink_x width margin
+    set taken [list [list 0 [expr {$capacitor_x + 1100}]] \
         [list [expr {$sink_x - 650}] [expr {$sink_x + 650}]] \
+        [list [expr {$reset_x - $reset_half}] [expr {$reset_x + $reset_half + 100}]] \
         [list [expr {$width - $margin - 50}] $width]]
     foreach net {ibias pd rst az ref cross} {
         lassign [pin_at xcomp $net] x0 -> x1
@@ -175,7 +188,7 @@ draw::via2 2680 220
 draw::via1 2680 220
 draw::rect metal1 2648 $rail 2712 252
 lassign [pin_at xcomp vss] -> -> -> vss_top
-foreach x [list [expr {$reset_x + 486}] {*}[straps]] {
+foreach x [list [expr {$reset_x + $reset_half + 50}] {*}[straps]] {
     draw::rect metal1 [expr {$x - 50}] 0 [expr {$x + 50}] $vss_top
 }
 

@@ -81,7 +81,7 @@ The model rows take their parameters from block runs on the same extracted netli
 | fpn_comparator_stretch | at most 0.3 % (stretch) | 0.130 % | ss_cold | model | model |
 
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
-The comparator takes 992.7 um2, the reset switch 15.4 um2 and the integration capacitor 123.3 um2.
+The comparator takes 992.7 um2, the reset switch 27.4 um2 and the integration capacitor 123.3 um2.
 The five codes of the frames bench are 255, 206, 137, 34 and 5 at tt, 255, 177, 118, 30 and 5 at ss_cold, and 255, 232, 155, 39 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
 The drawn integration capacitor adds about 10 fF of its own wiring to vd, which moves the mid-scale code at tt from 132 (the CI run at 63bd252, capacitor as a schematic) to 137; the frames bench keeps its qfs of 280 fC.
 The agreement bench also runs whole-channel frames at the model's photocurrents of codes 240, 192, 64 and 16 at tt, where the transistors give 241, 193, 64 and 16, so its worst error over the five photocurrents is 1 code (printed as worst_code_error).
@@ -170,7 +170,7 @@ The six planted faults, four of the specified mode and two of the auto-zero mode
 
 `doc/datasheet.md` gives the channel's ports, timing and figures with its curves.
 Two records are kept outside CI, in `doc/crossings.md`.
-The shortest bench of each block was run at the crossings of the supply and temperature ranges (`make crossings`), where codes_monotonic misses at ff, 1.98 V, 85 C with the MIM at its high corner.
+The shortest bench of each block was run at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, the passives following the transistors, and at two crossings with the passives against them (`make crossings`), and every row holds at each of them. The light of nominal code 192 binds the window, taking at most 241 cycles with the passives following the transistors (ss, 1.98 V, 85 C) and 250 at ff, 1.98 V, 85 C with the MIM high.
 A 300-sample offset run on the extracted comparator (`make offset-long`) gave 2.05 mV at tt and 1.99 mV at ss_cold.
 Open items are listed in `signoff/pending`, which CI prints.
 
@@ -210,7 +210,7 @@ The CPU figures of the auto-zero benches were taken on the schematic blocks and 
 
 | Configuration | Kind | Blocks | Rows |
 |---|---|---|---|
-| signoff/tomtick.toml | models | reset_switch, comparator and integration_cap from their layouts | every row of the specification, with the model, logic and flow as command benches |
+| signoff/tomtick.toml | models | reset_switch, comparator and integration_cap from their layouts | every row of the specification, with the model, logic and flow as command benches; the frames rows also at ss_hot_1v98 (ss, 1.98 V, 85 C, passives high), the project's own corner |
 | signoff/comparator.toml | analog | comparator | offset_sigma, with DRC, LVS, extraction and its LEF |
 | signoff/reset_switch.toml | analog | reset_switch | integration_swing, with DRC, LVS and extraction |
 | signoff/tomtick_az.toml | models | reset_switch, integration_cap, comparator_az, az_clamp and the specified comparator from their layouts | the auto-zero mode's own rows, at tt, ss_cold, ff_hot, ff_hot_rc_high (ff, 1.98 V, 85 C, passives high) and tt_1v62 |

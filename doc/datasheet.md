@@ -72,7 +72,7 @@ The control, `rtl/tomtick_ctrl.sv`, has these ports.
 | Clock | 1 MHz |
 | Reference vref | 0.3 V, through 10 kOhm in the benches |
 | Bias | 0.5 uA sink on ibias, a kit NMOS mirror in the benches |
-| Corners of the figures | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM and resistors high), ff_hot (ff, 1.98 V, 85 C, low) |
+| Corners of the figures | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM and resistors high), ff_hot (ff, 1.98 V, 85 C, low), ss_hot_1v98 (ss, 1.98 V, 85 C, high) |
 
 The channel has no feedback amplifier.
 The preamplifier, gain stage and latch run open loop, and the latch's positive feedback is its regeneration, not an amplifier loop.
@@ -162,7 +162,7 @@ The full scale follows the supply through VD0, so at a fixed photocurrent the co
 
 ## Layout and logic
 
-The comparator takes 992.7 um2, the reset switch 15.4 um2 and the integration capacitor 123.3 um2, each clean in DRC and matched in LVS.
+The comparator takes 992.7 um2, the reset switch 27.4 um2 and the integration capacitor 123.3 um2, each clean in DRC and matched in LVS.
 In the auto-zero mode the comparator takes 2830.9 um2 and the channel cell 3639.2 um2 (44.3 by 82.15 um), which tiles a column array at a pitch of 44.3 um with vdd and vss rails on its top and bottom edges and the shared lines nbias, vrst, vref, rst, ref and az straight across it.
 LEF abstracts of both comparators and of the channel cell are written by `make lef`.
 The input pair is ABBA between tail-tied dummies in its own n-well, and the mirror is drawn diode, load, load, diode.
@@ -172,6 +172,5 @@ The flow's own `make lvs` fails as installed and is not run.
 
 ## Open items
 
-- At the crossing ff, 1.98 V, 85 C with the MIM and resistors at their high corner, the photocurrent of nominal code 192 saturates at 255 like dark, so codes_monotonic is missed there (smallest step 0 codes, `make crossings`). VD0 follows the supply and the full-scale charge there is about 1.36 times the typical one. No locked corner holds this case, and a fix needs a reset level that does not follow the supply.
 - The noise figures are estimates from `.noise`, as above.
 - The offset bench sweeps 20 mV either side of the reference, so a comparator further off reads as not measured rather than as a figure.

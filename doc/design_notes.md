@@ -145,11 +145,36 @@ The ramps need Gear integration, because with the trapezoidal rule the latch's i
 
 ## Full scale at high supply with high MIM
 
-At the crossing ff, 1.98 V, 85 C with the MIM and resistors at their high corner, the photocurrent of nominal code 192 saturates at 255 like dark, so codes_monotonic misses there (smallest step 0 codes, `make crossings`).
-VD0 follows the supply less the reset switch's threshold, so VDR is 1.247 V there against 1.026 V at tt (swing bench, extracted reset switch), and the high MIM adds about 10 % more charge.
-On the extracted comparator the mid-scale code reads 179 there against 132 at tt (the CI run's frames bench), so the full-scale charge is about 1.36 times the typical one, while the codes leave room for 255 / 192 = 1.33.
-No locked corner meets this case, since ff_hot pairs the high supply with a low MIM.
-The fix is a reset level that does not follow the supply, which changes the architecture, so the case is listed as open and the circuit is unchanged.
+With the first reset switch (W 2 um, L 2 um) the light of nominal code 192 (1.458 nA) never crossed at ss, 1.98 V, 85 C with the MIM high, so it read 255 like dark and codes_monotonic was missed (codes 255, 255, 181, 45 and 7, frames bench on the extracted blocks).
+The same happened at ff, 1.98 V, 85 C with the MIM high.
+The soft reset leaves VD0 at the gate's level less the switch's threshold and weak-inversion tail, and the gate comes from a buffer on vdd, so VD0 was 1.507 V there against 1.325 V at tt.
+With the MIM at its high end the full-scale charge was about 1.32 times the typical one, and the 192 light needed about 271 cycles.
+The typical full scale also sat 7 % above the 280 fC of the lights (mid-scale code 137 at tt), which used up part of the window at every corner.
+The locked corners pair 1.98 V only with fast transistors and a low MIM, and the crossings record was made before the integration capacitor was drawn, so neither showed it.
+
+Nothing in the channel can stop VD0 from following the gate's supply, but the weak-inversion tail of the soft reset can be made longer.
+At the end of the reset the switch carries about CD n kT/q over the reset time whatever its size, so a smaller W/L ends it lower by n kT/q ln of the ratio, which grows with temperature and so falls most where the full scale is largest.
+We tried these switches, each simulated from its schematic with the comparator and the integration capacitor extracted.
+VDR is from the swing bench, the codes of the 192 light from the frames bench, and the sigma of VD0 from 30 mismatch samples of the swing bench at ss_cold.
+
+| Reset switch, W and L | VDR tt | VDR ss_cold | VDR ss_hot_1v98 | VDR ff_hot_rc_high | 192 light tt, ss_hot_1v98, ff_hot_rc_high | mid-scale code tt | sigma VD0 ss_cold |
+|---|---|---|---|---|---|---|---|
+| 2 um, 2 um (first cut) | 1.026 V | 0.805 V | 1.208 V | 1.247 V | 206, 255, 255 | 137 | 2.19 mV |
+| 1 um, 4 um | 0.984 V | 0.768 V | 1.156 V | 1.198 V | not run | not run | not run |
+| 0.42 um, 4 um | 0.957 V | 0.738 V | 1.120 V | 1.174 V | not run | not run | not run |
+| 0.5 um, 8 um | 0.941 V | 0.726 V | 1.102 V | 1.152 V | not run | not run | not run |
+| 0.42 um, 9.5 um | 0.928 V | 0.712 V | 1.086 V | 1.139 V | 185, 240, 249 | 123 | 2.21 mV |
+| 0.42 um, 16 um | 0.904 V | 0.690 V | 1.057 V | 1.112 V | 180, 234, 243 | 120 | 1.70 mV |
+
+The switch is now W 0.42 um and L 9.5 um, which keeps the 4 um2 of gate that the error budget sets for its threshold mismatch.
+On the extracted blocks the 192 light takes at most 241 cycles over the twelve crossings with the passives following the transistors (ss_hot_1v98), and 250 at ff_hot_rc_high (`make crossings`, in the crossings record).
+The price is a lower VDR everywhere (0.712 V at ss_cold against 0.805 V), so the comparator's and the reset switch's FPN terms rise by about 13 % in % of full scale.
+The 16 um switch gains six more codes at ff_hot_rc_high and matches better, but it would not fit between the pd and cross columns of the auto-zero channel cell.
+A smaller MIM would also have brought the full scale into the window and kept VDR, but the integration capacitor also sets the auto-zero mode's full scale, whose benches take their lights from it, while the auto-zero mode samples VD0 and does not depend on it.
+
+The drawn switch is 11.5 um long, so in the auto-zero channel cell it moved from beside the sink to the right half of the lower row, between the comparator's pd and cross columns, with its guard ring on the vss rail and a vss strap beside it.
+The vd line on metal2 now runs from the side column to the switch's drain across the row.
+ss_hot_1v98 is a corner of the sign-off configuration, so CI holds the frames rows there.
 
 ## Model of errors and noise
 
