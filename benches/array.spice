@@ -178,12 +178,14 @@ foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid
   if t_first gt e0 and t_sleep gt t_first
     meas tran t_last when v(x{$channel}.cross)=$&half rise=last to=$&t_sleep
   end
-  * The control acts on the first rise, and cross can chatter for a cycle
-  * after it while the shared ground settles, so the sleep lag is taken from
-  * the first rise. The last rise can be measured 0.1 ps before the first.
+  * When cross has fallen again across that edge the control acts on a
+  * later rise, so pd must rise at least 1.9 cycles after the first rise and
+  * at most 3.2 after the last. The last rise can be measured 0.1 ps before
+  * the first.
   if t_last gt t_first - 1e-9 and t_first gt e0
-    let lag = (t_sleep - t_first) / period
-    if lag lt 1.9 or lag gt 3.2
+    let lag_first = (t_sleep - t_first) / period
+    let lag_last = (t_sleep - t_last) / period
+    if lag_first lt 1.9 or lag_last gt 3.2
       let faults = faults + 1
     end
   else

@@ -412,6 +412,8 @@ The first two CI runs on the drawn blocks voided the array bench, because its se
 On the extracted blocks the specified channel's cross chatters for 1.16 us after its first rise while the shared ground settles (chatter_spec_us), so its last rise came 1.87 cycles before it slept.
 The control acts on the first rise, so the lag is now taken from it, and the chatter is still printed.
 The first try at a fix read the fault as the first and last rise of one crossing measured 0.1 ps apart in the wrong order, which was not the cause; the 1 ns allowance for that order stays.
+With the reset switch of W 0.42 um the specified mid-scale channel of the three-channel bench crosses near 136 us, and its 0.88 us of chatter then spans a clock edge, so the control acted on a later rise and slept 3.28 cycles after the first one (2.39 after the last), which voided the CI run.
+The bench now uses the rule of the eight-channel bench, pd at least 1.9 cycles after the first rise and at most 3.2 after the last, and the droop it gives is unchanged in kind (4.54 LSB specified, 0.0005 LSB auto-zero, `signoff sim signoff/tomtick_az.toml array --corner tt --samples 0`).
 
 ## Model of the auto-zero mode
 
