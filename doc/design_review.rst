@@ -19,7 +19,7 @@ Each finding below is a failing case that they could show, with the fix taken in
      - response_time (ss_cold, 30 samples) on the extracted comparator; the stage-by-stage run and the three attempts in the design notes.
    * - A soft reset ends in weak inversion, so VD0 falls with the photocurrent (25 mV at mid-scale), remembers the previous frame (18 mV) and moves with gate feedthrough. A model with one VD0 misses the 2-code agreement at mid-scale.
      - high
-     - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model carries the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner. At ss_cold VD0 falls 15.7 mV at mid-scale and the feedthrough is 4.9 mV.
+     - The reset drain is its own line vrst, pulled low for a 2-cycle flush before a 6-cycle soft reset. The model carries the soft-reset law, the feedthrough, the comparator delay and the synchroniser latency from block runs at its own corner. At ss_cold VD0 falls 13.6 mV at mid-scale and the feedthrough is 4.5 mV.
      - The frames bench runs a bright frame right after the dark one. model_agreement (tt, 1 code) and the pytest case of the soft-reset law with a known answer.
    * - A reset switch drawn as nfet_01v8 still leaves VDR above 0.45 V at ss_cold, so that planted fault would not be caught.
      - high
@@ -47,7 +47,7 @@ Each finding below is a failing case that they could show, with the fix taken in
      - offset_sigma (every corner, 30 samples) on the extracted comparator, whose pair is drawn as four separate units, each extracted as two fingers with draws of their own.
    * - The frames bench's full-scale charge was set from a frames run at tt, so code_mid_typical met its limit by construction and tested nothing on its own.
      - medium
-     - The model predicts the full-scale charge and the mid-scale code from its block runs alone and never reads a frames result. It gives 288.2 fC at tt against the frames bench's 280 fC, 2.9 % apart, and the datasheet gives both.
+     - The model predicts the full-scale charge and the mid-scale code from its block runs alone and never reads a frames result. It gives 268.4 fC at tt against the frames bench's 280 fC, 4.1 % apart, and the datasheet gives both.
      - model_agreement (tt): one frame of the whole channel on transistors at the model's own mid-scale photocurrent reads 129 against the model's 128.
    * - At ss, -20 C, 1.62 V the DC sweeps of the offset and response benches fall back to gmin stepping at up to about 120 of their 401 points, and a latch point found that way need not be the state that the sweep was following.
      - low

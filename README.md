@@ -54,7 +54,7 @@ The channel cell `channel_az` places the reset switch, the integration capacitor
 
 ## Results
 
-Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit 88b36e1, which ran the six configurations in `signoff/` whole.
+Every figure in the table below comes from `signoff run signoff/tomtick.toml` in the CI run of `.ci/run` on a clean clone at commit e7668a4, which ran the six configurations in `signoff/` whole.
 The comparator, the reset switch and the integration capacitor are drawn, and every transistor row simulates them from their layouts as extracted by Magic with capacitance (netlist "extracted" below).
 The kit's buffers and the bench models stay schematics in every run, which is why signoff's own summary lines say "on the schematic".
 The model rows take their parameters from block runs on the same extracted netlists.
@@ -63,14 +63,14 @@ The model rows take their parameters from block runs on the same extracted netli
 |---|---|---|---|---|---|
 | offset_sigma | at most 4 mV | 2.32 mV (2.20 to 2.32 over the corners) | worst at ff_hot, 30 samples each | extracted | offset |
 | response_time | at most 400 ns | 279.2 ns, worst of 30 samples | ss_cold | extracted | response |
-| integration_swing | at least 0.45 V | 0.804 V | ss_cold | extracted | swing |
-| codes_monotonic | at least 1 code | smallest code step 23 codes | worst at ff_hot | extracted | frames |
+| integration_swing | at least 0.45 V | 0.712 V | ss_cold | extracted | swing |
+| codes_monotonic | at least 1 code | smallest code step 15 codes | worst at ss_hot_1v98 | extracted | frames |
 | conversion_cycles | at most 256 | 255 | every corner | extracted | frames |
-| code_mid | 64 to 192 | 118 to 155 | ss_cold, ff_hot | extracted | frames |
-| code_mid_typical | 112 to 144 | 137 | tt | extracted | frames |
+| code_mid | 64 to 192 | 104 to 160 | ss_cold, ss_hot_1v98 | extracted | frames |
+| code_mid_typical | 112 to 144 | 123 | tt | extracted | frames |
 | analog_power | at most 10 uW | 4.50 uW | tt | extracted | power |
-| powerdown_current | at most 100 nA | 0.117 nA | ff_hot | extracted | powerdown |
-| fpn_comparator | at most 0.5 % | 0.130 %, sigma of 60 samples | ss_cold | model on extracted block runs | model |
+| powerdown_current | at most 100 nA | 0.115 nA | ff_hot | extracted | powerdown |
+| fpn_comparator | at most 0.5 % | 0.147 %, sigma of 60 samples | ss_cold | model on extracted block runs | model |
 | model_agreement | at most 2 codes | 1 code (model 128, transistors 129) | tt | model and extracted | agreement |
 | logic_bench | 0 failures | 0 of 47 held codes and 4575 vectors, both modes | Icarus | logic | logic |
 | logic_reset | 0 unknown bits | 0 | Icarus | logic | logic |
@@ -78,21 +78,19 @@ The model rows take their parameters from block runs on the same extracted netli
 | flow_setup_slack | at least 0 ns | 4.39 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
 | flow_hold_slack | at least 0 ns | 0.20 ns | slow Liberty corner, 5 % derate | OpenSTA on the routed netlist | flow |
 | offset_sigma_stretch | at most 2.5 mV (stretch) | 2.32 mV | worst at ff_hot | extracted | offset |
-| fpn_comparator_stretch | at most 0.3 % (stretch) | 0.130 % | ss_cold | model | model |
+| fpn_comparator_stretch | at most 0.3 % (stretch) | 0.147 % | ss_cold | model | model |
 
 The drawn blocks are clean in DRC (the PDK's KLayout deck and Magic's full rules) and match their schematics in netgen's LVS.
 The comparator takes 992.7 um2, the reset switch 27.4 um2 and the integration capacitor 123.3 um2.
-The five codes of the frames bench are 255, 206, 137, 34 and 5 at tt, 255, 177, 118, 30 and 5 at ss_cold, and 255, 232, 155, 39 and 6 at ff_hot, for dark and the photocurrents of nominal codes 192, 128, 32 and 4.
-The drawn integration capacitor adds about 10 fF of its own wiring to vd, which moves the mid-scale code at tt from 132 (the CI run at 63bd252, capacitor as a schematic) to 137; the frames bench keeps its qfs of 280 fC.
+The five codes of the frames bench are 255, 185, 123, 31 and 5 at tt, 255, 156, 104, 26 and 4 at ss_cold, 255, 209, 139, 35 and 5 at ff_hot, and 255, 240, 160, 40 and 6 at ss_hot_1v98, for dark and the photocurrents of nominal codes 192, 128, 32 and 4, which come from one full-scale charge of 280 fC at every corner.
 The agreement bench also runs whole-channel frames at the model's photocurrents of codes 240, 192, 64 and 16 at tt, where the transistors give 241, 193, 64 and 16, so its worst error over the five photocurrents is 1 code (printed as worst_code_error).
-The model predicts a typical full-scale charge of 298.7 fC at tt from its block runs alone (agreement, same run), against the 280 fC that the frames bench uses; it was 288.2 fC before the integration capacitor was drawn.
-The next two figures are from the CI run at commit 5d22506, and were not read again since.
-Its other FPN terms at ss_cold are 0.145 % from the reset threshold and 0.028 % from CD, and 0.209 % for all terms together.
-The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input at ss_cold, or 0.034 LSB at half scale; both modes' temporal noise at every corner is in the table of the two modes below.
+The model predicts a typical full-scale charge of 268.4 fC at tt from its block runs alone (agreement, same run), against the 280 fC that the frames bench uses.
+Its other FPN terms at ss_cold, read from the per-sample logs of the same run's model bench, are 0.164 % from the reset threshold and 0.032 % from CD, and 0.235 % for all terms together.
+The comparator's noise, from `.noise` over 1 Hz to 10 MHz, is an estimated 206 uV rms at the input at ss_cold (mean of the 60 samples), or 0.039 LSB at half scale; both modes' temporal noise at every corner is in the table of the two modes below.
 
 ### Auto-zero mode
 
-Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit 88b36e1.
+Every figure in this table comes from `signoff run signoff/tomtick_az.toml` in the same CI run at commit e7668a4.
 Every block of the mode is drawn, and each row simulates the auto-zero comparator, the clamp, the reset switch and the integration capacitor from their own extracted layouts (netlist "extracted"); the wiring between the blocks is in the channel_az configuration's row below.
 
 | Row | Limit | Figure | Corner | Source | Bench |
@@ -115,47 +113,47 @@ Every block of the mode is drawn, and each row simulates the auto-zero comparato
 | code_mid | 64 to 192 | 114 to 146 | ff_hot, ss_cold | extracted | frames_az |
 | code_dark | 255 | 255 | every corner | extracted | frames_az |
 | code_bright | at most 4 | 3 | every corner | extracted | frames_az |
-| fpn_channel | at most 0.5 % | 0.0325 %, sigma of 30 samples | ss_cold | extracted | mismatch_az |
-| fpn_channel_stretch | at most 0.02 % (stretch) | 0.0325 %, missed | ss_cold | extracted | mismatch_az |
-| full_scale_supply | at most 3 % | 1.07 % (code 131 at 1.62 V, 129 at 1.98 V) | tt | extracted | supply_az |
+| fpn_channel | at most 0.5 % | 0.0315 %, sigma of 30 samples | ss_cold | extracted | mismatch_az |
+| fpn_channel_stretch | at most 0.02 % (stretch) | 0.0315 %, missed | ss_cold | extracted | mismatch_az |
+| full_scale_supply | at most 3 % | 1.09 % (code 130 at 1.62 V, 129 at 1.98 V) | tt | extracted | supply_az |
 | analog_power | at most 10 uW | 4.72 uW | tt | extracted | power_az |
 | powerdown_current | at most 100 nA | 1.93 nA | ff_hot | extracted | powerdown_az |
-| droop | at most 0.5 LSB | 0.0001 LSB (specified mode 4.82 LSB) | tt | extracted | array |
-| array_ground_swing | at least 30 mV | 64.6 mV (auto-zero mode 81.2 mV) | tt | extracted | array |
-| fpn_comparator | at most 0.5 % | 0.0248 %, sigma of 60 samples | ss_cold | model on extracted block runs | model_az |
-| fpn_comparator_stretch | at most 0.02 % (stretch) | 0.0248 %, missed | ss_cold | model | model_az |
+| droop | at most 0.5 LSB | 0.0005 LSB (specified mode 4.54 LSB) | tt | extracted | array |
+| array_ground_swing | at least 30 mV | 64.7 mV (auto-zero mode 81.9 mV) | tt | extracted | array |
+| fpn_comparator | at most 0.5 % | 0.0258 %, sigma of 60 samples | ss_cold | model on extracted block runs | model_az |
+| fpn_comparator_stretch | at most 0.02 % (stretch) | 0.0258 %, missed | ss_cold | model | model_az |
 | model_agreement | at most 2 codes | 0 codes (model and transistors 128; crossings 126.50 and 126.73 cycles) | tt | model and extracted | agreement_az |
-| fpn_model_agreement | at most 30 % | 10.2 % (model 0.0308 %, whole channel 0.0280 %, the same 16 samples) | ss_cold | model and extracted | fpn_agreement_az |
-| ground_step | at most 0.5 LSB | 0.053 LSB (0.007 to 0.053 over the corners) | worst at ff_hot | extracted block runs | terms |
+| fpn_model_agreement | at most 30 % | 7.7 % (model 0.0313 %, whole channel 0.0290 %, the same 16 samples) | ss_cold | model and extracted | fpn_agreement_az |
+| ground_step | at most 0.5 LSB | 0.046 LSB (0.014 to 0.046 over the corners) | worst at ff_hot | extracted block runs | terms |
 
 The drawn blocks' own configurations in the same CI run ended `SIGNOFF PASS`.
-comparator_az (offset_az on the block alone) gives the offset figures above, and channel_az simulates the whole channel extracted as one cell, wiring between its blocks included, in one mid-scale frame of mismatch_az without mismatch: crossing_mid is 130.5 clock periods at tt, 147.1 at ss_cold and 114.5 at ff_hot, against 64 to 192.
+comparator_az (offset_az on the block alone) gives the offset figures above, and channel_az simulates the whole channel extracted as one cell, wiring between its blocks included, in one mid-scale frame of mismatch_az without mismatch: crossing_mid is 131.0 clock periods at tt, 147.7 at ss_cold and 115.0 at ff_hot, against 64 to 192.
 The comparator_az cell takes 2830.9 um2 (40.5 by 69.9 um), and the channel cell 3639.2 um2 at a pitch of 44.3 um (82.15 um high).
 In the extracted comparator g1 carries 48.9 fF and g2 47.8 fF of wiring beside their capacitors, and the preamplifier output 4.7 fF.
-The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 128, 32 and 4 and two brighter ones of 20 and 100 times code 4, are 255, 193, 130, 34, 6, 3 and 3 at tt, 255, 218, 146, 38, 7, 3 and 3 at ss_cold, 255, 169, 114, 30, 6, 3 and 3 at ff_hot, 255, 212, 142, 37, 7, 3 and 3 at ff_hot_rc_high, and 255, 195, 131, 34, 6, 3 and 3 at tt_1v62.
+The seven codes of frames_az, for dark, the photocurrents of nominal codes 192, 128, 32 and 4 and two brighter ones of 20 and 100 times code 4, are 255, 193, 130, 34, 6, 3 and 3 at tt, 255, 218, 146, 38, 7, 3 and 3 at ss_cold, 255, 169, 114, 30, 6, 3 and 3 at ff_hot, 255, 211, 142, 37, 7, 3 and 3 at ff_hot_rc_high, and 255, 194, 130, 34, 6, 3 and 3 at tt_1v62.
 The mode's full-scale charge, from a frames_az run at tt on the extracted blocks, is 273 fC, against 250 fC on the schematic, and the mode's benches use it.
-The mode meets codes_monotonic at ff_hot_rc_high, the crossing where the specified mode misses it.
+The mode meets codes_monotonic at ff_hot_rc_high, as the specified mode now does at that crossing.
 The smallest code is 3, because the control ignores crossings until the step.
 The eight-channel array was rerun at its four corners on the drawn blocks with the model's column beside it, and is recorded in `doc/array.md` with the path of its droop.
 The mode's model, its ground terms, its full arrays and both modes' temporal noise are described in the design notes ("Model of the auto-zero mode").
 
-The two modes side by side, each from the run named (terms and model_az in the CI run at 88b36e1; the arrays from `make arrays` on that run's terms; array8 as in the column array record):
+The two modes side by side, each from the run named (terms and model_az in the CI run at e7668a4; the arrays from `make arrays` on the terms of the CI run at c2e1c4d, which printed the same terms as the run at e7668a4; array8 as in the column array record, made before the reset switch was lengthened and not rerun):
 
 | Figure | Specified mode | Auto-zero mode |
 |---|---|---|
 | Offset sigma, worst corner | 2.32 mV (offset, extracted, ff_hot) | 0.680 mV (offset_az, extracted, tt) |
-| FPN at half scale | 0.130 %, comparator alone (model, ss_cold, 60 samples) | 0.0325 %, whole channel (mismatch_az, extracted, ss_cold, 30 samples) |
-| Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 111 to 155, 33 % of their mean (frames, extracted, run outside CI at 63bd252 with `signoff sim signoff/tomtick.toml frames --corner tt --samples 0 --at vdd=1.62,1.98`) | 131 to 129, 1.07 % of the mean crossing time (supply_az, extracted) |
-| Droop, three channels a mode, tt | 4.82 LSB (array, extracted) | 0.0001 LSB (array, extracted) |
+| FPN at half scale | 0.147 %, comparator alone (model, ss_cold, 60 samples) | 0.0315 %, whole channel (mismatch_az, extracted, ss_cold, 30 samples) |
+| Mid-scale code, 1.62 V to 1.98 V, tt, and its change against the mean | 101 to 145, 36 % of the code at 1.8 V (model at tt, `make datasheet` on the CI run at c2e1c4d) | 130 to 129, 1.09 % of the mean crossing time (supply_az, extracted) |
+| Droop, three channels a mode, tt | 4.54 LSB (array, extracted) | 0.0005 LSB (array, extracted) |
 | Analog power, tt | 4.50 uW (power, extracted) | 4.72 uW (power_az, extracted) |
-| Power-down current, ff_hot | 0.117 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
-| Model's FPN terms at half scale, ss_cold, 60 samples | comparator 0.130 % (model); reset 0.145 %, CD 0.028 %, all 0.209 % (model, run at 5d22506) | comparator 0.0248 %, k2 / k1 0.0133 %, kicks 0.0306 %, CD 0.0360 %, reset 0.0002 %, all 0.0352 % (model_az) |
-| Ground held 30 mV high, mid-scale code move | +0.52 to +0.61 LSB (terms, five corners) | -5.6 to -7.0 LSB, 4.3 to 5.4 % (terms, five corners) |
-| Ground stepped 30 mV during integration | 2.9 to 3.7 LSB (terms) | 0.007 to 0.053 LSB (terms) |
-| Temporal noise at half scale, tt | 0.260 mV rms, 0.033 LSB (reset kTC 0.083, comparator 0.246 mV; terms) | 0.775 mV rms, 0.165 LSB (gates' kTC 0.179, stored gate 0.528, comparator 0.539 mV; terms) |
+| Power-down current, ff_hot | 0.115 nA (powerdown, extracted) | 1.93 nA (powerdown_az, extracted) |
+| Model's FPN terms at half scale, ss_cold, 60 samples | comparator 0.147 %, reset 0.164 %, CD 0.032 %, all 0.235 % (model) | comparator 0.0258 %, k2 / k1 0.0133 %, kicks 0.0307 %, CD 0.0362 %, reset 0.0003 %, all 0.0359 % (model_az) |
+| Ground held 30 mV high, mid-scale code move | +0.48 to +0.55 LSB (terms, five corners) | -5.5 to -7.0 LSB, 4.3 to 5.4 % (terms, five corners) |
+| Ground stepped 30 mV during integration | 2.9 to 3.7 LSB (terms) | 0.014 to 0.046 LSB (terms) |
+| Temporal noise at half scale, tt | 0.260 mV rms, 0.036 LSB (reset kTC 0.084, comparator 0.246 mV; terms) | 0.775 mV rms, 0.165 LSB (gates' kTC 0.179, stored gate 0.528, comparator 0.539 mV; terms) |
 | 22 x 22 matrix on 1.6 um metal5 lines fed from the edges | shading at most 0.002 %, droop at most 0.006 LSB | shading 0.032 to 0.073 %, droop 0.000 LSB |
-| Row of 1024 on a metal5 bus fed from both ends, width for 1 % shading and 0.5 LSB droop | 30 to 55 um, set by the droop | 149 to 338 um, set by the shading (does not fit the row's 80.55 um) |
-| Droop, eight channels a mode (array8 outside CI, four corners) and the model's column | 4.8 to 7.7 LSB, model 5.3 to 8.9 LSB | 0.001 to 0.227 LSB, model 0.016 to 0.219 LSB |
+| Row of 1024 on a metal5 bus fed from both ends, width for 1 % shading and 0.5 LSB droop | 30 to 54 um, set by the droop | 151 to 341 um, set by the shading (does not fit the row's 80.55 um) |
+| Droop, eight channels a mode (array8 outside CI, four corners) and the model's column | 4.8 to 7.7 LSB, model 5.3 to 8.9 LSB (reset switch of W 2 um, L 2 um) | 0.001 to 0.227 LSB, model 0.016 to 0.219 LSB |
 
 The six planted faults, four of the specified mode and two of the auto-zero mode, are:
 
@@ -185,7 +183,7 @@ Runs in CI count each corner and mismatch sample that the configuration's rows a
 | offset | tomtick | offset_sigma | 90 (30 samples at 3 corners) | 0.7 s |
 | response | tomtick | response_time | 30 (ss_cold) | 2.6 s |
 | swing | tomtick | integration_swing | 1 (ss_cold) | 1.1 s |
-| frames | tomtick | codes_monotonic, conversion_cycles, code_mid, code_mid_typical | 3 | 71 s |
+| frames | tomtick | codes_monotonic, conversion_cycles, code_mid, code_mid_typical | 4 | 71 s |
 | power | tomtick | analog_power | 1 (tt) | 29 s |
 | powerdown | tomtick | powerdown_current | 1 (ff_hot) | 4.7 s |
 | offset_az | tomtick_az | offset_sigma, latch_held_before_step, latch_quiet_after_step, gate_level_at_trip, pair_vsd_at_trip | 90 (30 samples at 3 corners) and ff_hot_rc_high | 3.1 s |
@@ -244,8 +242,9 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last whole run on a clean clone with an empty HOME, at commit 88b36e1, whose figures the results tables give, took 1089 s on 8 cores; the run before it at 6638d27 took 1476 s while another job used two to three of the cores, and every row but the auto-zero model's three (fpn_comparator, its stretch and fpn_model_agreement, moved by the drift window of the design notes) gave the same figure.
-Both ended with every configuration `SIGNOFF PASS` but tomtick_az, which ended `SIGNOFF OPEN` on its latch-clear fault alone (on the pending list).
+Its last whole run on a clean clone with an empty HOME, at commit e7668a4, whose figures the results tables give, took 1048 s on 8 cores.
+It ended with every configuration `SIGNOFF PASS` but tomtick_az, which ended `SIGNOFF OPEN` on its latch-clear fault alone (on the pending list).
+The run before it, at c2e1c4d, printed the same figures in every configuration, but the array bench's sequence check voided that bench (design notes, "Array sequence check on the extracted blocks"), so tomtick_az failed there.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

@@ -21,6 +21,7 @@ Since the auto-zero blocks were drawn it simulates the extracted comparator, cla
 
 The eight-channel bench (`benches/array8.spice`, configuration `benches/array8.toml`) simulates the extracted comparator_az, az_clamp, reset_switch, integration_cap and specified comparator, as the `cells.spice` of every run folder shows.
 Its photocurrents come from each mode's typical full-scale charge on the drawn blocks, 280 fC in the specified mode and 273 fC in the auto-zero mode.
+These runs were made with the reset switch of W 2 um and L 2 um, before it was lengthened to W 0.42 um and L 9.5 um (design notes, "Full scale at high supply with high MIM"), and they were not rerun since.
 
 It was run with `make array8 ARRAY8_JOBS=3`, which took 36.0 minutes on three cores and 67.9 CPU minutes for the four corners.
 Two of those runs were voided by the deck itself and rerun alone after it was fixed, each with `signoff sim benches/array8.toml array8 --corner CORNER --samples 0`.

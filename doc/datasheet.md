@@ -7,7 +7,7 @@ The latch holds each decision and the control powers the comparator down in the 
 
 The comparator, the reset switch and the integration capacitor (a 10 x 10 um MIM) are drawn in Magic, and every transistor figure of the CI run is from their extracted layouts.
 The kit buffers and the photodiode bench model stay schematics.
-The curves below were made from the CI run at commit 5d22506, before the integration capacitor was drawn.
+The curves below were made by `make datasheet` from the CI run at commit c2e1c4d, whose sign-off of this channel gave the same figures as the run at e7668a4.
 
 ## Operation
 
@@ -82,66 +82,69 @@ The wake-up from power-down is exercised at the start of every frame of the fram
 
 ## Performance
 
-Every figure in this table comes from `signoff run signoff/tomtick.toml` in the CI run on a clean clone at commit 5d22506, with its benches named in the last column.
+Every figure in this table comes from `signoff run signoff/tomtick.toml` in the CI run on a clean clone at commit e7668a4, with its benches named in the last column.
 Where a row is set at one corner only, the typical column gives that corner's figure.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Source | Bench |
 |---|---|---|---|---|---|---|
 | offset_sigma | at most 4 mV | 2.28 mV | 2.32 mV | ff_hot | extracted, 30 samples each corner | offset |
 | response_time | at most 400 ns | | 279.2 ns | ss_cold, worst of 30 samples | extracted | response |
-| integration_swing | at least 0.45 V | | 0.805 V | ss_cold | extracted | swing |
-| codes_monotonic | at least 1 code | 28 codes | 24 codes | ss_cold | extracted | frames |
+| integration_swing | at least 0.45 V | | 0.712 V | ss_cold | extracted | swing |
+| codes_monotonic | at least 1 code | 26 codes | 15 codes | ss_hot_1v98 | extracted | frames |
 | conversion_cycles | at most 256 | 255 | 255 | every corner | extracted | frames |
-| code_mid | 64 to 192 | 132 | 114 and 149 | ss_cold and ff_hot | extracted | frames |
-| code_mid_typical | 112 to 144 | 132 | | tt | extracted | frames |
+| code_mid | 64 to 192 | 123 | 104 and 160 | ss_cold and ss_hot_1v98 | extracted | frames |
+| code_mid_typical | 112 to 144 | 123 | | tt | extracted | frames |
 | analog_power | at most 10 uW | 4.50 uW | | tt | extracted | power |
-| powerdown_current | at most 100 nA | | 0.117 nA | ff_hot | extracted | powerdown |
-| fpn_comparator | at most 0.5 % | | 0.130 % | ss_cold, sigma of 60 samples | model on extracted block runs | model |
+| powerdown_current | at most 100 nA | | 0.115 nA | ff_hot | extracted | powerdown |
+| fpn_comparator | at most 0.5 % | | 0.147 % | ss_cold, sigma of 60 samples | model on extracted block runs | model |
 | model_agreement | at most 2 codes | 1 code | | tt | model and extracted | agreement |
 | logic_bench | 0 failures | 0 | | Icarus | logic | logic |
 | logic_reset | 0 unknown bits | 0 | | Icarus | logic | logic |
 | flow_violations | 0 | 0 | | sky130hd | OpenROAD flow | flow |
 | flow_setup_slack | at least 0 ns | | 4.39 ns | slow Liberty corner | OpenROAD flow and OpenSTA | flow |
-| flow_hold_slack | at least 0 ns | | 0.12 ns | slow Liberty corner | OpenROAD flow and OpenSTA | flow |
+| flow_hold_slack | at least 0 ns | | 0.20 ns | slow Liberty corner | OpenROAD flow and OpenSTA | flow |
 | offset_sigma_stretch | at most 2.5 mV (stretch) | 2.28 mV | 2.32 mV | ff_hot | extracted | offset |
-| fpn_comparator_stretch | at most 0.3 % (stretch) | | 0.130 % | ss_cold | model | model |
+| fpn_comparator_stretch | at most 0.3 % (stretch) | | 0.147 % | ss_cold | model | model |
 
 The five codes of the frames bench, for dark and the photocurrents of nominal codes 192, 128, 32 and 4, are these.
 
 | Corner | Dark | 192 | 128 | 32 | 4 |
 |---|---|---|---|---|---|
-| tt | 255 | 199 | 132 | 33 | 5 |
-| ss_cold | 255 | 172 | 114 | 29 | 5 |
-| ff_hot | 255 | 223 | 149 | 37 | 6 |
+| tt | 255 | 185 | 123 | 31 | 5 |
+| ss_cold | 255 | 156 | 104 | 26 | 4 |
+| ff_hot | 255 | 209 | 139 | 35 | 5 |
+| ss_hot_1v98 | 255 | 240 | 160 | 40 | 6 |
+
+At every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, the passives following the transistors, the photocurrent of nominal code 192 converts within 241 cycles (ss, 1.98 V, 85 C), and within 250 at ff, 1.98 V, 85 C with the MIM high (`make crossings`, extracted).
 
 ## Fixed pattern noise
 
 The model takes every parameter of the pixel equation from block runs on the extracted comparator and reset switch at the same corner and sample, and gives each FPN term as the code change at half scale that one sample's own parameter causes, in % of 2^8.
-Half scale at ss_cold is 1.94 nA, the photocurrent whose nominal code there is 128.
+Half scale at ss_cold is 1.77 nA, the photocurrent whose nominal code there is 128.
 These are the sigmas over the 60 samples of the model bench at ss_cold in the CI run.
 
 | Term | Sigma of the code change | Sigma of the parameter |
 |---|---|---|
-| comparator (offset and delay), the fpn_comparator row | 0.130 % | 2.02 mV threshold, 11.7 ns delay |
-| reset threshold (VD0) | 0.145 % | 2.33 mV |
-| CD (MIM and junctions) | 0.028 % | 0.18 fF of 310.7 fF |
+| comparator (offset and delay), the fpn_comparator row | 0.147 % | 2.02 mV threshold, 11.8 ns delay |
+| reset threshold (VD0) | 0.164 % | 2.35 mV |
+| CD (MIM and junctions) | 0.032 % | 0.21 fF of 320.0 fF |
 | dark current | below 0.0001 % | 20 % of 0.24 fA, a design assumption for the photodiode |
-| all terms together | 0.209 % | |
+| all terms together | 0.235 % | |
 
 `make frames` renders 22 x 22 dark and half-scale frames at ss_cold from the model, with each pixel's terms drawn from normal distributions with the sigmas above (`doc/frame_dark.png`, `doc/frame_half.png`).
-From the CI run's samples the half-scale frame has 0.119 % FPN from the comparator alone and 0.191 % from all terms, before quantisation (0.128 % and 0.219 % on the held codes).
+From the CI run's samples the half-scale frame has 0.135 % FPN from the comparator alone and 0.216 % from all terms, before quantisation (0.148 % and 0.244 % on the held codes).
 The dark frame reads 255 in every pixel, since a dark pixel saturates at ss_cold.
 
 ## Full-scale charge and noise
 
 The model predicts the typical full-scale charge from its block runs alone, as the charge qfs for which a photocurrent qfs fclk / 128 gives code 128.
-In the agreement bench at tt it is 288.2 fC (a photocurrent of 2.252 nA), against the 280 fC that the frames bench uses and that was set from a frames run at tt.
-The two differ by 2.9 %.
+In the agreement bench at tt it is 268.4 fC (a photocurrent of 2.097 nA), against the 280 fC that the frames bench uses for its lights at every corner.
+The two differ by 4.1 %.
 At that photocurrent the model predicts code 128 and one frame of the whole channel on transistors, with the logic acting, gives 129.
 
 The comparator's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 A `.noise` analysis at the threshold, integrated from 1 Hz to 10 MHz and referred to the input, gives 206 uV rms at ss_cold (mean of the 60 samples, 187 to 225 uV), most of it flicker noise of the input pair.
-At half scale this is an estimated 0.034 LSB rms of code noise.
+At half scale this is an estimated 0.039 LSB rms of code noise.
 
 ## Curves
 
@@ -158,7 +161,7 @@ Each plot names the run that made it in its footnote.
 | `doc/comparator_layout.png`, `doc/reset_switch_layout.png` | the specified mode's drawn comparator and reset switch |
 | `doc/comparator_az_layout.png`, `doc/channel_az_layout.png` | the auto-zero comparator and the arrayable auto-zero channel cell |
 
-The full scale follows the supply through VD0, so at a fixed photocurrent the code rises with vdd (111 codes at 1.62 V to 154 at 1.98 V at the typical mid-scale current, model at tt).
+The full scale follows the supply through VD0, so at a fixed photocurrent the code rises with vdd (101 codes at 1.62 V to 145 at 1.98 V at the typical mid-scale current, model at tt).
 
 ## Layout and logic
 

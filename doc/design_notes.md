@@ -206,23 +206,17 @@ The sweep now goes 120 mV either side in three steps (4 mV, 0.5 mV, 0.05 mV), wh
 The model bench writes each sample's pixel, and the corner's nominal one, to `pixel.json` in that sample's run folder.
 `make frames` reads the count of samples and the fpn_comparator figure from the last run's `values.csv` and each term's sigma from those files of the same run, because signoff's `values.csv` holds only the rows' figures and not the extra terms.
 
-In the CI run (`signoff run signoff/tomtick.toml`, model bench, 60 samples at ss_cold) the comparator's FPN is 0.130 % against the budget's 0.15 %, the reset threshold's 0.145 % against 0.17 %, and CD's 0.028 % against 0.02 %, so the budget's terms hold on the extracted blocks.
-The input pair at minimum size, planted as a fault, gives 1.18 % in the same row.
+In the CI run at e7668a4 (`signoff run signoff/tomtick.toml`, model bench, 60 samples at ss_cold) the comparator's FPN is 0.147 % against the budget's 0.155 %, the reset threshold's 0.164 % against 0.191 %, and CD's 0.032 % against 0.019 %, so the budget's two large terms hold on the extracted blocks and CD's is above its estimate.
+The input pair at minimum size, planted as a fault, gives 1.33 % in the same row.
 
 ## Full-scale charge from block runs
 
 The frames bench's `qfs` of 280 fC was set from a frames run at tt, so it cannot test the mid-scale code on its own.
-The agreement bench's block runs at tt predict 288.2 fC (a mid-scale photocurrent of 2.252 nA), 2.9 % above it, without reading any frames result.
+The agreement bench's block runs at tt predict 268.4 fC (a mid-scale photocurrent of 2.097 nA), 4.1 % below it, without reading any frames result (CI run at e7668a4).
 At that photocurrent one frame of the whole channel on transistors gives 129 against the model's 128.
-The two charges are within 5 %, so the frames bench keeps its 280 fC, and its mid-scale code at tt (132) is what the model predicts for 2.1875 nA within a code.
+The two charges are within 5 %, so the frames bench keeps its 280 fC, and its mid-scale code at tt (123) is what the model predicts for 2.1875 nA within a code.
 
-The model sees the same case from its block runs alone.
-`signoff sim benches/crossings.toml model --corner ff_hot_rc_high,tt --samples 0` gives a full-scale charge of 389.8 fC at that crossing against 288.2 fC at tt, a ratio of 1.353, with VD0 at 1.547 V against 1.326 V and CD at 315.4 fF against 282.8 fF.
-The ways out that stay inside the specified channel were weighed on these figures, and none closes the 2 % that is missing.
-A longer soft reset raises VD0 by the same few tens of millivolts at every corner, which lowers the ratio by well under 1 %.
-A smaller MIM share of CD would cut the capacitor's 10 % corner spread, but the photodiode junction then sets CD, with its own spread, and the swing term alone is 1.215.
-A hard reset to the drain line would bring the swing's ratio to about 1.12, but it needs a PMOS or a boosted gate, and the specification sets a low-threshold NMOS soft reset.
-A reset level taken from a reference is the remaining fix, and it changes the architecture, so it waits for the next revision and its review.
+The full scale is largest where the supply, the temperature and the MIM are all high, and the note "Full scale at high supply with high MIM" gives the reset switch's sizing that brought it into the window there.
 
 ## Auto-zero mode
 
@@ -447,7 +441,7 @@ ngspice keeps a `let` vector in the plot where it was made, so a value made afte
 
 ### The model against the transistors
 
-Every figure here is from the CI run at 88b36e1 unless another run is named; the blocks are extracted in every run.
+Every figure here is from the CI run at 88b36e1 unless another run is named; the blocks are extracted in every run. These runs were made with the reset switch of W 2 um and L 2 um; the README's tables give the figures of the CI run at e7668a4, made after it was lengthened, and the tables here were not remade from it.
 
 | Figure | Model | Transistors | Run |
 |---|---|---|---|
