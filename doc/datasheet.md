@@ -63,6 +63,8 @@ The control, `rtl/tomtick_ctrl.sv`, has these ports.
 | code[7:0] | output | held code, valid while `done` is high |
 | done | output | high from the end of a conversion until the next start |
 
+In an XSPICE d_cosim instance of the control's wrapper, `tomtick_cosim` in `rtl/tomtick_cosim.sv`, the nodes are listed most significant bit first, `[az_mode rst_n start crossing clk]` in and `[ref_phase az done pd reset_drain reset_gate code7 ... code0]` out.
+
 ## Operating conditions
 
 | Quantity | Range |
