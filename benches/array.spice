@@ -164,8 +164,8 @@ end
 * cross is held clear up to E0 (up to the step in auto-zero mode), so its
 * first rise after E0 is the decision. On the shared ground a comparator can
 * chatter for a while after that, because its own current steps when it
-* trips, and the control decides on the last rise. pd must follow that rise
-* on the second clock edge after the next one, two to three cycles later.
+* trips. pd must rise on the second clock edge after the first edge that
+* finds cross high, two to three cycles after that rise.
 * Only lit channels are measured here, since signoff voids a run on a meas
 * that finds nothing.
 foreach channel spec_dark_mid spec_bright_mid az_dark_mid az_bright_mid

@@ -242,7 +242,7 @@ make datasheet     # the datasheet's curves in doc/, from the last signoff run a
 
 `make budget` prints the error budget of `model/budget.py`.
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
-Its last whole run on a clean clone with an empty HOME, at commit e7668a4, whose figures the results tables give, took 1048 s on 8 cores.
+The whole run on a clean clone with an empty HOME at commit e7668a4, whose figures the results tables give, took 1048 s on 8 cores.
 It ended with every configuration `SIGNOFF PASS` but tomtick_az, which ended `SIGNOFF OPEN` on its latch-clear fault alone (on the pending list).
 The run before it, at c2e1c4d, printed the same figures in every configuration, but the array bench's sequence check voided that bench (design notes, "Array sequence check on the extracted blocks"), so tomtick_az failed there.
 The last line of each `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
